@@ -1,0 +1,114 @@
+* ============================================================================
+* wb_core.spice    buffer loops, gain resistors and output stage
+* ============================================================================
+
+.subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP_O GP_G
++ GN_O GN_G
+
+* ----------------------------------------------------------------------------
+* Buffers
+* ----------------------------------------------------------------------------
+* Each OTA takes its own end of Rg on the non-inverting input.
+XOTAP  AVDD AVSS A INP GP_O CMP_P VBN VCN VBP VCP wb_ota
+XOTAN  AVDD AVSS B INN GN_O CMP_N VBN VCN VBP VCP wb_ota
+
+* Cc returns to the source of the OTA output cascode rather than to GP, so
+* GP carries only the gates of the main device and its copy, and the
+* differential loop keeps its speed with node A loaded by Rg / 2.
+XCCP   A    RZP  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XRZP   RZP  GP_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
+XCCN   B    RZN  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XRZN   RZN  GN_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
+
+* ----------------------------------------------------------------------------
+* Main devices and copies
+* ----------------------------------------------------------------------------
+* moderate inversion for headroom, area set by their flicker current
+XMPA   XA   GP_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
++ ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
+XMPA2  XA2  GP_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
++ ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
+XMPB   XB   GN_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
++ ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
+XMPB2  XB2  GN_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
++ ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
+* one VCP cascode each, so every copy sees the drain voltage of its main device
+XMPAC  A    VCP  XA   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
++ ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
+XMPA2C OUT  VCP  XA2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
++ ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
+XMPBC  B    VCP  XB   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
++ ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
+XMPB2C ND   VCP  XB2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
++ ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
+
+* ----------------------------------------------------------------------------
+* Sinks
+* ----------------------------------------------------------------------------
+* four VBN units, cascoded so that CMRR rests on their output resistance
+XMSA   SA   VBN  AVSS AVSS sky130_fd_pr__nfet_01v8 W={core_w_sink} L={core_l_sink}
++ ad={core_w_sink*0.29} as={core_w_sink*0.29} pd={2*core_w_sink+0.58} ps={2*core_w_sink+0.58}
+XMSAC  A    VCN  SA   AVSS sky130_fd_pr__nfet_01v8 W={core_w_snc} L={core_l_snc}
++ ad={core_w_snc*0.29} as={core_w_snc*0.29} pd={2*core_w_snc+0.58} ps={2*core_w_snc+0.58}
+XMSB   SB   VBN  AVSS AVSS sky130_fd_pr__nfet_01v8 W={core_w_sink} L={core_l_sink}
++ ad={core_w_sink*0.29} as={core_w_sink*0.29} pd={2*core_w_sink+0.58} ps={2*core_w_sink+0.58}
+XMSBC  B    VCN  SB   AVSS sky130_fd_pr__nfet_01v8 W={core_w_snc} L={core_l_snc}
++ ad={core_w_snc*0.29} as={core_w_snc*0.29} pd={2*core_w_snc+0.58} ps={2*core_w_snc+0.58}
+
+* ----------------------------------------------------------------------------
+* Subtracting mirror
+* ----------------------------------------------------------------------------
+* the cascode gate is VCN, so the diode and its mirror see equal drains
+XMND   SD   ND   AVSS AVSS sky130_fd_pr__nfet_01v8 W={core_w_mn} L={core_l_mn}
++ ad={core_w_mn*0.29} as={core_w_mn*0.29} pd={2*core_w_mn+0.58} ps={2*core_w_mn+0.58}
+XMNDC  ND   VCN  SD   AVSS sky130_fd_pr__nfet_01v8 W={core_w_mnc} L={core_l_mnc}
++ ad={core_w_mnc*0.29} as={core_w_mnc*0.29} pd={2*core_w_mnc+0.58} ps={2*core_w_mnc+0.58}
+XMNM   SM   ND   AVSS AVSS sky130_fd_pr__nfet_01v8 W={core_w_mn} L={core_l_mn}
++ ad={core_w_mn*0.29} as={core_w_mn*0.29} pd={2*core_w_mn+0.58} ps={2*core_w_mn+0.58}
+XMNMC  OUT  VCN  SM   AVSS sky130_fd_pr__nfet_01v8 W={core_w_mnc} L={core_l_mnc}
++ ad={core_w_mnc*0.29} as={core_w_mnc*0.29} pd={2*core_w_mnc+0.58} ps={2*core_w_mnc+0.58}
+
+* ----------------------------------------------------------------------------
+* Gain resistors
+* ----------------------------------------------------------------------------
+* Rg, four units in parallel
+XRG1   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRG2   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRG3   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRG4   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+
+* Ro, four units in series
+XRO1   OUT  RO1  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO2   RO1  RO2  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO3   RO2  RO3  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO4   RO3  VREF AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+
+* ----------------------------------------------------------------------------
+* Power-down
+* ----------------------------------------------------------------------------
+* BIAS_EN low pulls GP and GN to AVDD, which turns off the main devices.
+* Nodes A and B are pulled to AVDD as well, so Cc sleeps near its operating
+* voltage and need not be slewed through 2 V at wake-up.
+XMSWP  GP_G BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
+XMSWN  GN_G BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
+XMSWA  A    BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
+XMSWB  B    BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+Cwire_a   A    AVSS 50f
+Cwire_b   B    AVSS 50f
+Cwire_gp  GP_G AVSS 50f
+Cwire_gn  GN_G AVSS 50f
+Cwire_out OUT  AVSS 100f
+Cwire_vbn VBN  AVSS 100f
+Cwire_vcn VCN  AVSS 100f
+Cwire_vbp VBP  AVSS 100f
+Cwire_vcp VCP  AVSS 100f
+
+.ends wb_core
