@@ -1,0 +1,50 @@
+* ============================================================================
+* cmrr.sp    common-mode rejection at 50 Hz
+* ============================================================================
+
+.include $ROOT/cells/wb_analog.spice
+
+* supplies and reference
+Vavdd  AVDD   0 {vdd}
+Vdvdd  DVDD   0 {vaon}
+Vref   vref_s 0 0.9
+Rref   vref_s VREF 1k
+
+* bridge, Thevenin form of 5 kOhm arms
+Vinp   inp_s 0 dc 0.9 ac 1
+Vinn   inn_s 0 dc 0.9 ac 1
+Rbp    inp_s INP 2.5k
+Rbn    inn_s INN 2.5k
+
+* enabled, clamp open
+Ven    en_d    0 {vaon}
+Rsen   en_d    BIAS_EN_D 1k
+Vcl    clamp_d 0 0
+Rscl   clamp_d CLAMP_D 1k
+
+Xdut AVDD 0 DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D wb_analog
+Cload OUT 0 2p
+
+.control
+set num_threads=1
+
+* common mode
+ac lin 1 50 50
+let gain_cm = abs(v(out) - v(vref))
+set gain_cm_text = "$&gain_cm"
+
+* differential, half on each side
+alter @vinp[acmag] = 0.5
+alter @vinn[acmag] = 0.5
+alter @vinn[acphase] = 180
+ac lin 1 50 50
+let gain_dm = abs(v(out) - v(vref))
+
+* each analysis opens a new plot, so the first result is carried as text
+let gain_cm = $gain_cm_text
+let cmrr_50hz_db = 20 * log10(gain_dm / gain_cm)
+let gain_dm_50hz = gain_dm
+echo "cmrr_50hz_db = $&cmrr_50hz_db"
+echo "gain_dm_50hz = $&gain_dm_50hz"
+.endc
+.end

@@ -1,0 +1,134 @@
+loop: phase margins of the two buffer loops
+* ============================================================================
+* loop.sp    Tian-probe phase margins of the buffer loops
+* ============================================================================
+
+* ----------------------------------------------------------------------------
+* Supplies, bridge and reference
+* ----------------------------------------------------------------------------
+VDD   avdd  0      {vdd}
+VEN   en_s  0      {vdd}
+REN   en_s  en     1k
+
+VINP  inp_s 0      0.9
+VINN  inn_s 0      0.9
+RINP  inp_s inp    2.5k
+RINN  inn_s inn    2.5k
+
+VREFS vref_s 0     0.9
+RREF  vref_s vref  1k
+
+* ADC input
+CADC  out   0      2p
+
+* ----------------------------------------------------------------------------
+* Device under test
+* ----------------------------------------------------------------------------
+XBIAS avdd 0 vref en vbn vcn vbp vcp bias_ok wb_bias
+XCORE avdd 0 inp inn out vref en vbn vcn vbp vcp gp_o gp_g gn_o gn_g wb_core
+
+* Tian probes, one at each loop break
+VPP   gp_g  gp_o   dc 0 ac 0
+IPP   0     gp_o   dc 0 ac 0
+VPN   gn_g  gn_o   dc 0 ac 0
+IPN   0     gn_o   dc 0 ac 0
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Configurations: P alone, N alone, both in phase, both in antiphase
+* ----------------------------------------------------------------------------
+set names = ( pm_p_deg pm_n_deg pm_cm_deg pm_dm_deg )
+set ampp  = ( 1 0 1 1 )
+set ampn  = ( 0 1 1 1 )
+set phn   = ( 0 0 0 180 )
+
+let cfg = 1
+while cfg <= 4
+  set ap = $ampp[$&cfg]
+  set an = $ampn[$&cfg]
+  set ph = $phn[$&cfg]
+  let worst = 1000
+
+  foreach vd -0.005 0 0.005
+    alter vinp dc = 0.9 + $vd
+    alter vinn dc = 0.9 - $vd
+
+    * voltage injection
+    alter @vpp[acmag] = $ap
+    alter @vpn[acmag] = $an
+    alter @vpn[acphase] = $ph
+    alter @ipp[acmag] = 0
+    alter @ipn[acmag] = 0
+    ac dec 10 1m 100meg
+    set pv = $curplot
+
+    * current injection
+    alter @vpp[acmag] = 0
+    alter @vpn[acmag] = 0
+    alter @ipp[acmag] = $ap
+    alter @ipn[acmag] = $an
+    alter @ipn[acphase] = $ph
+    ac dec 10 1m 100meg
+    set pc = $curplot
+
+    * Middlebrook's combination of the two return ratios on each driven side
+    foreach side 1 2
+      let use = 0
+      if $side = 1
+        if $ap = 1
+          let use = 1
+          let tv = -{$pv}.gp_o / {$pv}.gp_g
+          let il = -{$pc}.vpp#branch
+        end
+      else
+        if $an = 1
+          let use = 1
+          let tv = -{$pv}.gn_o / {$pv}.gn_g
+          let il = -{$pc}.vpn#branch
+          if $ph = 180
+            let il = -il
+          end
+        end
+      end
+      if use = 1
+        let ti = (1 - il) / il
+        let t = (tv * ti - 1) / (tv + ti + 2)
+        let mag = abs(t)
+        let phase = cph(t) * 180 / pi
+
+        * A failed measure keeps its old value and ngspice carries on, so
+        * each result is cleared first and a missing crossing stops the run.
+        let f_unity = 0
+        meas ac f_unity when mag=1 fall=1
+        if f_unity = 0
+          echo "error: no unity-gain crossing"
+          quit 1
+        end
+        let phase_unity = 1000
+        meas ac phase_unity find phase at=f_unity
+        if phase_unity = 1000
+          echo "error: no phase at the unity-gain crossing"
+          quit 1
+        end
+
+        * phase lag at the crossing, taken modulo one turn
+        let wrapped = phase_unity - 360 * floor((phase_unity + 180) / 360)
+        let pm = 180 + wrapped
+        if wrapped > 0
+          let pm = wrapped - 180
+        end
+        if pm < worst
+          let worst = pm
+        end
+      end
+    end
+    destroy $pv $pc
+  end
+
+  echo "$names[$&cfg] = $&worst"
+  let cfg = cfg + 1
+end
+.endc
+.end
