@@ -1,0 +1,141 @@
+# ============================================================================
+# test_loop_bench.py    loop bench phase margins on known loops
+# ============================================================================
+import math
+import re
+from pathlib import Path
+
+import pytest
+
+import conftest
+
+ROOT = Path(__file__).resolve().parent.parent
+STUB = ROOT / "tests" / "cases" / "loop_stub.spice"
+FIGURES = ("pm_p_deg", "pm_n_deg", "pm_cm_deg", "pm_dm_deg")
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+         "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+PARTS = ("gm1", "r1", "c1", "gm2", "ro", "co", "rin")
+
+
+def run_bench(tmp_path, **params):
+    return conftest.run_bench("loop", STUB, tmp_path, **params)
+
+
+# ----------------------------------------------------------------------------
+# Analytic reference
+# ----------------------------------------------------------------------------
+def spice_value(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkgt])?", text.lower())
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def raw_params():
+    values = {}
+    for line in STUB.read_text().splitlines():
+        if line.startswith(".param"):
+            values.update(re.findall(r"(\w+) = (\S+)", line))
+    return values
+
+
+def stub_params(**params):
+    values = {**raw_params(), **params}
+    return {name: spice_value(value) for name, value in values.items()}
+
+
+def ratios(side, **params):
+    values = stub_params(**params)
+    gm1, r1, c1, gm2, ro, co, rin = (values[f"{part}_{side}"] for part in PARTS)
+
+    def forward(w):
+        return gm1 * r1 * gm2 / (1 + 1j * w * r1 * c1)
+
+    def output(w):
+        return ro / (1 + 1j * w * ro * co)
+
+    return {
+        "t":  lambda w: forward(w) * output(w) * rin / (output(w) + rin),
+        "tv": lambda w: output(w) * (forward(w) + 1 / rin),
+        "ti": lambda w: rin * (forward(w) + 1 / output(w)),
+    }
+
+
+def crossing(ratio, low=1e3, high=1e10):
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if abs(ratio(middle)) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def margin(side, **params):
+    ratio = ratios(side, **params)["t"]
+    value = ratio(crossing(ratio))
+    lag = -math.degrees(math.atan2(value.imag, value.real)) % 360
+    return 180 - lag
+
+
+SWAPPED = {f"{part}_{side}": raw_params()[f"{part}_{other}"]
+           for part in PARTS for side, other in (("p", "n"), ("n", "p"))}
+
+
+# ----------------------------------------------------------------------------
+# Known loops
+# ----------------------------------------------------------------------------
+@pytest.fixture(scope="module")
+def known(tmp_path_factory):
+    return run_bench(tmp_path_factory.mktemp("known"))
+
+
+def test_stub_margins_are_apart():
+    assert 45 < margin("p") < 55
+    assert 70 < margin("n") < 80
+
+
+def test_stub_separates_injections():
+    # Either return ratio alone must miss the loop by far more than the tolerance.
+    for side in ("p", "n"):
+        ratio = ratios(side)
+        w = crossing(ratio["t"])
+        assert abs(ratio["tv"](w) / ratio["t"](w) - 1) > 0.2
+        assert abs(ratio["ti"](w) / ratio["t"](w) - 1) > 0.2
+
+
+def test_p_loop(known):
+    assert known["pm_p_deg"] == pytest.approx(margin("p"), abs=1)
+
+
+def test_n_loop(known):
+    assert known["pm_n_deg"] == pytest.approx(margin("n"), abs=1)
+
+
+def test_in_phase_takes_worst(known):
+    # independent loops, so the joint figure is the P loop alone
+    assert known["pm_cm_deg"] == pytest.approx(margin("p"), abs=1)
+
+
+def test_antiphase_takes_worst(known):
+    assert known["pm_dm_deg"] == pytest.approx(margin("p"), abs=1)
+
+
+def test_worst_in_the_other_order(tmp_path):
+    swapped = run_bench(tmp_path, **SWAPPED)
+    assert swapped["pm_p_deg"] == pytest.approx(margin("p", **SWAPPED), abs=1)
+    assert swapped["pm_n_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
+    assert swapped["pm_cm_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
+    assert swapped["pm_dm_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
+
+
+# ----------------------------------------------------------------------------
+# No unity crossing
+# ----------------------------------------------------------------------------
+def test_dead_p_loop_gives_no_figure(tmp_path):
+    broken = run_bench(tmp_path, gm1_p="0.05u")
+    assert not set(FIGURES) & set(broken)
+
+
+def test_dead_n_loop_gives_no_figure(tmp_path):
+    # pm_p_deg is measured before the N loop and may stand
+    broken = run_bench(tmp_path, gm1_n="0.05u")
+    assert not {"pm_n_deg", "pm_cm_deg", "pm_dm_deg"} & set(broken)
