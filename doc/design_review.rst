@@ -1,0 +1,156 @@
+.. ============================================================================
+.. design_review.rst    plan review findings and their tests
+.. ============================================================================
+
+================================
+wickbridge design review
+================================
+
+1 Findings
+==========
+
+The plan was checked by hand calculation before circuit work, against the
+worst corner with real loads, and again in a second pass on the wake-up,
+power-up and hand-off cases. Each finding below names the case that failed on
+paper, the change made to the design and the run that now covers it. A run
+named here is the project's own bench under ``signoff run``, unless marked
+otherwise.
+
+The findings of the first pass are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Both loops closed, common mode. No current flows in Rg, so node A sees
+       only the sink and its own capacitance and each loop is two integrators
+       with no phase margin. A single loop break cannot show it.
+     - serious
+     - Each buffer is compensated as a two-stage amplifier with a capacitive
+       load, with a kit MIM capacitor Cc from node A and a res_high_po
+       nulling resistor Rz to the gate of the main device (section 2).
+     - loop bench (pm_p_deg, pm_n_deg, pm_cm_deg, pm_dm_deg at -10, 0 and
+       +10 mV); channel bench common-mode step (cm_step_mv)
+   * - R2
+     - Noise-sized input devices put 4 to 5 pF on node A, which lowers the
+       node-A pole towards the loop crossover.
+     - minor
+     - Crossover held at or below 0.8 MHz at +10 mV, with node capacitances
+       taken from the sized devices. The gm/ID tables carry the kit's flicker
+       density.
+     - loop bench at every corner; noise bench
+   * - R3
+     - Slow-cold corner after a long sleep. The folding-source line slews
+       from AVDD on a 0.46 uA diode and is not settled when READY rises.
+     - serious
+     - The folding-source line has its own four-unit diode (1.5 uA at
+       ss_000C_1v62) and a slew boost that runs until the line delivers half
+       its current. N_CLAMP counts from BIAS_OK.
+     - channel bench (t_wake_us, gain_ready, bias_err_pct at CLAMP release)
+   * - R4
+     - A 90 kOhm reference resistor gives 0.57 uA and a total within 3% of
+       the supply limit.
+     - minor
+     - The reference resistor is two 50 kOhm units in series (100 kOhm).
+     - supply bench (idd_on_ua)
+   * - R5
+     - AVDD ramps over 100 us with EN high. A sequencer that counts only
+       from BIAS_EN raises READY with nothing in the core conducting.
+     - minor
+     - BIAS_OK from wb_bias gates the exit from BIAS.
+     - startup bench (iref_ramp_ua); ramp bench (ramp_err_pct)
+   * - R6
+     - Fast-hot corner with low resistors and full scale drives 2.1 uA into
+       VREF, and up to 5.2 uA while clamped.
+     - minor
+     - VREF is rated at 2.2 uA in operation and 6 uA clamped. Benches drive
+       VREF through 1 kOhm.
+     - channel bench (gain_ready through the VREF source impedance)
+
+The findings of the second pass are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - With Cc returned to GP the differential loop slews about 1.75 V on Cc
+       at 1 to 2 uA, so the wake-up budget of 22 us for the loops is missed.
+     - serious
+     - Cc and Rz end on the gate side of the loop break, nodes A and B are
+       pulled to AVDD in power-down so that Cc sleeps near its operating
+       voltage, and the folding current of each OTA exceeds its tail
+       current (section 2).
+     - channel bench (t_wake_us, wake_time at every corner)
+   * - S2
+     - READY can rise before OUT has settled, and the -10 mV reading after a
+       long off time is never timed.
+     - serious
+     - Project rows ready_settled (OUT at READY within 0.5% of its final
+       step, +10 mV and -10 mV after a long off time) and ready_time (EN to
+       READY at most 50 us), at every corner.
+     - channel bench (ready_err_pct, t_ready_us); ready_settled is still
+       missed at ss_000C_1v62 and listed
+   * - S3
+     - A cross-coupled BIAS_OK shifter with AVDD at 0 V holds either state,
+       so READY can rise with no analog supply.
+     - serious
+     - The BIAS_OK shifter holds no state. It is a ratioed inverter on DVDD
+       (a long PMOS and a pull-down NMOS, both gated by BIAS_OK, with a
+       second NMOS in series gated by AVDD) followed by a DVDD inverter, so
+       AVDD at 0 V reads low from either previous state.
+     - shift bench (ok_unpowered_v, project row ok_unpowered)
+   * - S4
+     - BIAS_OK rises near 1.0 V of AVDD during a ramp, so READY rises before
+       OUT can reach its full-scale value.
+     - serious
+     - BIAS_OK also needs AVDD above about 1.5 V. N_CLAMP counts from
+       BIAS_OK, and a fall of BIAS_OK returns the sequencer to BIAS.
+     - ramp bench (ramp_err_pct and drop_ready_us, project rows
+       ramp_ready_valid and ramp_dropout); ramp_ready_valid is still missed
+       at ss_000C_1v62 and listed
+
+2 Compensation and wake-up
+==========================
+
+Each buffer is a two-stage amplifier, the folded-cascode OTA and the PMOS
+main device, with node A as its output. In common mode node A carries only
+capacitance, so the loop is compensated as a Miller amplifier. Cc (about
+20 pF) runs from node A through Rz (about 57 kOhm) to the gate net GP_G,
+and the Tian probe sits between the OTA output GP_O and GP_G. The probe
+therefore breaks the buffer loop with its compensation in place.
+
+Returning Cc to the source of the OTA output cascode was tried first, as
+the second review suggested. With 0.5 to 1.25 uA in the output branch the
+cascode source is not a low enough impedance, its pole gm4/Cc falls inside
+the loop bandwidth, and the common-mode loop oscillated (design failure
+note F1).
+
+The wake-up problem of S1 was the charge on Cc. The plan parked GP at AVDD
+and left node A near AVSS, so Cc had to move by about 2 V at wake-up. Nodes
+A and B are now pulled to AVDD with GP in power-down, which leaves Cc within
+about 0.4 V of its operating voltage. The main devices meet their flicker
+share with about 490 um2 each, which puts about 5 pF on GP. The folding current of each OTA (2.0 uA) now
+exceeds its tail current (1.5 uA), so the folding node no longer collapses
+while the loops slew under the clamp (note F3).
+
+The run of ``signoff run signoff/wickbridge.toml`` on the schematic gave a
+wake time of 39.8 us at ff_085C_1v98, 41.3 us at tt_027C_1v80 and 49.0 us at
+ss_000C_1v62, and
+phase margins of at least 62.6 degrees, the lowest being the common-mode
+figure at ff_085C_1v98. The reading at READY is still 0.87% from its final
+value at ss_000C_1v62, where the differential loop, loaded by Cc on GP and
+by Rg / 2 at node A, settles with a time constant near 8 us,
+and the common-mode step still moves OUT by 11 to 15 mV. Both are listed
+in signoff/pending.

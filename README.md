@@ -1,0 +1,103 @@
+# wickbridge
+
+wickbridge is a microwatt front end for a resistive pressure or strain bridge, built as a hard macro on SKY130 with 1.8 V devices only. It amplifies the bridge difference by a fixed gain of 32, draws at most 24 uA from its analog supply, sleeps below 200 nA and is ready within 50 us of EN. A sensor hub wakes the channel, takes one reading at READY and powers it down again.
+
+The amplifier works in current mode. Two buffer loops copy the bridge difference across a gain resistor Rg, PMOS copies of the two loop currents are subtracted by an NMOS mirror, and the difference flows through a second resistor Ro to the hub's 0.9 V reference. The gain is 2Ro/Rg, a ratio of one res_high_po unit, and CMRR rests on the matching of the two loops rather than on resistor matching. A small sequencer on the always-on supply releases the bias, holds the output clamp while the loops settle and then raises READY.
+
+## 1 Block diagram
+
+The signal path and the blocks are shown below.
+
+```
+ INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ─────────────────────────► OUT ── Ro ── VREF
+  A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                                            │
+           └────────┘  Cc │ node A          │                                            ├── wb_clamp ── VREF
+                     ◄────┤   Rg (4 units)  │                                            └── 2 pF ADC
+ INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM sinks I_B − i from OUT
+  B ───►(+)│ wb_ota ├────►│ MPB + cascode   │
+           └────────┘     └─────────────────┘   cascoded sinks I_B on A and B
+
+ wb_bias ──► VBN VCN VBP VCP, BIAS_OK          wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
+```
+
+The cells are listed in the following table.
+
+| Cell | Contents |
+|---|---|
+| wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
+| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, Miller Cc and Rz of each loop |
+| wb_bias | beta-multiplier reference, start-up, power-down switches, bias and cascode lines, BIAS_OK |
+| wb_lvlshift | DVDD to AVDD shifter for BIAS_EN and CLAMP |
+| wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
+| wb_clamp | transmission gate from OUT to VREF |
+| wb_analog | level above the analog cells |
+| wb_channel | top level: wb_analog and the sequencer in d_cosim |
+| wb_seq | rtl/wb_seq.sv, wake-up sequencer (OFF, BIAS, SETTLE, READY) |
+
+## 2 Results
+
+The table below gives every row of the specification and of the project's own configuration. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62 and ff_085C_1v98 (or the one corner that the row names), from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone, which ran `signoff run signoff/wickbridge.toml` on the schematic netlists and ended SIGNOFF OPEN; its figures are in build/signoff/wickbridge/spec/values.csv). No layout is drawn yet, so every figure comes from the schematic, with estimated wire loads, including the rows that the specification asks for on the extracted core.
+
+| Row | Limit | Figure | Corner | Source | Status |
+|---|---|---|---|---|---|
+| supply_current | at most 24 uA | 23.47 uA | tt_027C_1v80 | schematic | met |
+| powerdown_current | at most 200 nA | 2.26 nA | ff_085C_1v98 | schematic | met |
+| wake_time | at most 50 us | 48.99 us | ss_000C_1v62 | schematic | met, extraction pending |
+| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.65 V/V | ss_000C_1v62 | schematic | met, extraction pending |
+| cmrr (20 samples) | at least 70 dB | 84.6 dB | ff_085C_1v98 | schematic | met |
+| noise | at most 5 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_p | at least 60 deg | 102.6 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_n | at least 60 deg | 103.4 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_cm | at least 60 deg | 62.6 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_dm | at least 60 deg | 80.1 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| cmrr_stretch | at least 90 dB | 84.6 dB | ff_085C_1v98 | schematic | missed (stretch) |
+| noise_stretch | at most 3 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | missed (stretch) |
+| function_typical | 31.04 to 32.96 V/V | 31.91 V/V | tt_027C_1v80 | schematic | met |
+| function | 31.04 to 32.96 V/V | 31.69 V/V | ss_000C_1v62 | schematic | met |
+| bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | schematic | met |
+| bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | schematic | met |
+| model_gain | -2 to 2 % | | | model | pending, not built |
+| logic_bench, logic_reset | 0 | | | logic | pending, not built |
+| flow_drc, flow_setup_*, flow_hold_* | 0, at least 0 ns | | | flow | pending, not built |
+| cm_step (project) | at most 3.2 mV | 14.7 mV | ss_000C_1v62 | schematic | missed |
+| ready_time (project) | at most 50 us | 45.3 us | ss_000C_1v62 | schematic | met |
+| ready_settled (project) | at most 0.5 % | 0.87 % | ss_000C_1v62 | schematic | missed |
+| bias_at_release (project) | at most 1 % | 0.001 % | ss_000C_1v62 | schematic | met |
+| ramp_ready_valid (project) | at most 0.5 % | 0.71 % | ss_000C_1v62 | schematic | missed |
+| ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | schematic | met |
+| ok_unpowered (project) | at most 0.1 V | 0.009 V | ff_085C_1v98 | schematic | met |
+
+Every missed row and every part not built yet stands in signoff/pending with its reason. The design review and its cases are in doc/design_review.rst, and the design failures met on the way in doc/design_failures.rst.
+
+## 3 Pins
+
+The macro pins are listed below.
+
+| Pin | Direction | Domain | Function |
+|---|---|---|---|
+| AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply and ground |
+| DVDD | supply | 1.62 to 1.98 V | always-on supply of the sequencer and shifter inputs |
+| INP, INN | input | analog | bridge outputs, 0.9 V common mode, ±10 mV full scale |
+| VREF | input | analog | 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA clamped |
+| OUT | output | analog | VREF ± 0.32 V at full scale into 2 pF |
+| EN | input | DVDD | wakes the channel, asynchronous to CLK |
+| CLK | input | DVDD | 1 MHz |
+| RST_N | input | DVDD | always-on reset, active low |
+| READY | output | DVDD | OUT is valid |
+
+## 4 Set-up and sign-off
+
+The project needs ngspice 45, Icarus Verilog with ngspice's d_cosim library (ivlng), Python 3 with pytest, the SKY130 kit under `$PDK_ROOT` and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Two commands do all the set-up on a fresh machine.
+
+| Command | Action |
+|---|---|
+| `make typ` | builds the gm/ID tables, the sizes and the sequencer, and runs the whole channel at tt_027C_1v80, printing its figures |
+| `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in signoff/; .ci/run calls it |
+
+pytest is installed with `python3 -m pip install pytest` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl` and `make test`. `make layout`, `make model` and `make flow` stop with an error until those parts are built.
+
+## 5 Repository
+
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks), sizing/ (gm/ID sweeps and sizing), signoff/ (configuration, locked limits copy, pending list), doc/ (design review and design failure notes) and tests/ (unit tests, cases/, faults/).
