@@ -12,13 +12,19 @@
 XOTAP  AVDD AVSS A INP GP_O CMP_P VBN VCN VBP VCP wb_ota
 XOTAN  AVDD AVSS B INN GN_O CMP_N VBN VCN VBP VCP wb_ota
 
-* Cc returns to the source of the OTA output cascode rather than to GP, so
-* GP carries only the gates of the main device and its copy, and the
-* differential loop keeps its speed with node A loaded by Rg / 2.
+* Miller capacitor with its nulling resistor, ending on the gate side of
+* the loop break so that the stability probe leaves it in place
 XCCP   A    RZP  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
 XRZP   RZP  GP_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
 XCCN   B    RZN  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
 XRZN   RZN  GN_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
+
+* The rest of the compensation returns to the source of the OTA output
+* cascode. In differential mode node A sits on Rg / 2 and barely moves, so
+* this part adds little to GP and the differential loop stays fast enough
+* to settle before READY. All of it there would oscillate in common mode.
+XCKP   A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN   B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
 
 * ----------------------------------------------------------------------------
 * Main devices and copies

@@ -12,7 +12,7 @@ XM1  FN   INP  TAIL AVSS sky130_fd_pr__nfet_01v8 W={ota_w_in} L={ota_l_in} nf={o
 + ad={ota_w_in*0.29} as={ota_w_in*0.29} pd={2*ota_w_in+0.58*ota_nf_in} ps={2*ota_w_in+0.58*ota_nf_in}
 XM2  CMP  INN  TAIL AVSS sky130_fd_pr__nfet_01v8 W={ota_w_in} L={ota_l_in} nf={ota_nf_in}
 + ad={ota_w_in*0.29} as={ota_w_in*0.29} pd={2*ota_w_in+0.58*ota_nf_in} ps={2*ota_w_in+0.58*ota_nf_in}
-* five VBN units
+* three VBN units
 XM0  TAIL VBN  AVSS AVSS sky130_fd_pr__nfet_01v8 W={ota_w_tail} L={ota_l_tail}
 + ad={ota_w_tail*0.29} as={ota_w_tail*0.29} pd={2*ota_w_tail+0.58} ps={2*ota_w_tail+0.58}
 
@@ -32,7 +32,7 @@ XM6B CMP  VBP  F6   AVDD sky130_fd_pr__pfet_01v8 W={ota_w_fold} L={ota_l_fold}
 * ----------------------------------------------------------------------------
 * Cascodes
 * ----------------------------------------------------------------------------
-* 0.8 uA branches, unit current density of VCP and VCN
+* 1.25 uA branches, unit current density of VCP and VCN
 XM3  DN   VCP  FN   AVDD sky130_fd_pr__pfet_01v8 W={ota_w_pc} L={ota_l_pc}
 + ad={ota_w_pc*0.29} as={ota_w_pc*0.29} pd={2*ota_w_pc+0.58} ps={2*ota_w_pc+0.58}
 XM4  OUT  VCP  CMP  AVDD sky130_fd_pr__pfet_01v8 W={ota_w_pc} L={ota_l_pc}

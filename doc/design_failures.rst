@@ -156,3 +156,50 @@ of the core and the bias.
        output floated near the threshold.
      - A second pull-down in series, gated by AVDD, so BIAS_OK_D falls at an
        AVDD of 0.4 to 0.6 V.
+
+4 Wake-up accuracy and common-mode steps
+========================================
+
+These failures were met on the whole channel with the channel and loop
+benches, run one corner at a time with ``signoff sim``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failure
+     - Cause
+     - Fix
+   * - F16
+     - With all of Cc (20 pF) from node A through Rz to GP, the reading at
+       READY was 0.87% from its final value at ss_000C_1v62, and 0.71% in
+       the AVDD ramp bench.
+     - In differential mode node A sits on Rg / 2, so the main device gains
+       only about 0.2 and Cc loads GP almost as a plain capacitor. The
+       differential loop crossed over at 19 to 28 kHz at that corner and
+       began to settle only when the common-mode slew had ended, about
+       13 us after EN. Cc also moved by about 0.5 V at wake-up at 1.62 V.
+     - The compensation is split. A 13 pF Miller capacitor with a 67 kOhm
+       Rz goes to GP_G, and a 10 pF capacitor from node A to the source of
+       the OTA output cascode, which loads GP little in differential mode.
+       The reading at READY is within 0.20% at that corner, and the lowest
+       common-mode phase margin is 63.3 degrees. A smaller Miller capacitor
+       alone (about 14.5 pF) gave 0.14% but only 47.9 degrees at
+       ff_085C_1v98.
+   * - F17
+     - A 20 mV common-mode step in 1 us moves OUT by 13 to 19 mV, against
+       the project limit of 3.2 mV. This is still open.
+     - The common-mode loop crosses over near 200 kHz, so A and B lag the
+       bridge by about 16 mV during the edge and then catch up. At full
+       scale the two loops carry different currents and follow the edge
+       differently, which gives a short differential error that OUT shows
+       with the gain of 32. With no differential input the step still moves
+       OUT by 8 mV at tt_027C_1v80, from the copy path and the mirror path
+       and the kick on VCP and VCN.
+     - A capacitor from the copy cascode source XA2 to AVDD, meant to match
+       the delay of the mirror path, was tried at 1 to 6 pF. The best value
+       lowered the step by 6 to 8%, so it was not kept. A faster common-mode loop
+       is limited by the pole of the OTA output mirror near 250 kHz at
+       ff_085C_1v98, whose three long devices in series are set by the noise
+       limit (note F4).

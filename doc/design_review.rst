@@ -33,8 +33,10 @@ The findings of the first pass are listed in the following table.
        with no phase margin. A single loop break cannot show it.
      - serious
      - Each buffer is compensated as a two-stage amplifier with a capacitive
-       load, with a kit MIM capacitor Cc from node A and a res_high_po
-       nulling resistor Rz to the gate of the main device (section 2).
+       load. A kit MIM capacitor runs from node A through a res_high_po
+       nulling resistor to the gate of the main device, and a second MIM
+       capacitor from node A to the source of the OTA output cascode
+       (section 2).
      - loop bench (pm_p_deg, pm_n_deg, pm_cm_deg, pm_dm_deg at -10, 0 and
        +10 mV); channel bench common-mode step (cm_step_mv)
    * - R2
@@ -88,10 +90,11 @@ The findings of the second pass are listed in the following table.
      - With Cc returned to GP the differential loop slews about 1.75 V on Cc
        at 1 to 2 uA, so the wake-up budget of 22 us for the loops is missed.
      - serious
-     - Cc and Rz end on the gate side of the loop break, nodes A and B are
-       pulled to AVDD in power-down so that Cc sleeps near its operating
-       voltage, and the folding current of each OTA exceeds its tail
-       current (section 2).
+     - Cc and Rz end on the gate side of the loop break, and part of the
+       compensation returns to the OTA cascode source, where it does not load
+       GP in differential mode. Nodes A and B are pulled to AVDD in
+       power-down so that Cc sleeps near its operating voltage, and the
+       folding current of each OTA exceeds its tail current (section 2).
      - channel bench (t_wake_us, wake_time at every corner)
    * - S2
      - READY can rise before OUT has settled, and the -10 mV reading after a
@@ -100,8 +103,7 @@ The findings of the second pass are listed in the following table.
      - Project rows ready_settled (OUT at READY within 0.5% of its final
        step, +10 mV and -10 mV after a long off time) and ready_time (EN to
        READY at most 50 us), at every corner.
-     - channel bench (ready_err_pct, t_ready_us); ready_settled is still
-       missed at ss_000C_1v62 and listed
+     - channel bench (ready_err_pct, t_ready_us)
    * - S3
      - A cross-coupled BIAS_OK shifter with AVDD at 0 V holds either state,
        so READY can rise with no analog supply.
@@ -118,39 +120,50 @@ The findings of the second pass are listed in the following table.
      - BIAS_OK also needs AVDD above about 1.5 V. N_CLAMP counts from
        BIAS_OK, and a fall of BIAS_OK returns the sequencer to BIAS.
      - ramp bench (ramp_err_pct and drop_ready_us, project rows
-       ramp_ready_valid and ramp_dropout); ramp_ready_valid is still missed
-       at ss_000C_1v62 and listed
+       ramp_ready_valid and ramp_dropout)
 
 2 Compensation and wake-up
 ==========================
 
 Each buffer is a two-stage amplifier, the folded-cascode OTA and the PMOS
 main device, with node A as its output. In common mode node A carries only
-capacitance, so the loop is compensated as a Miller amplifier. Cc (about
-20 pF) runs from node A through Rz (about 57 kOhm) to the gate net GP_G,
-and the Tian probe sits between the OTA output GP_O and GP_G. The probe
-therefore breaks the buffer loop with its compensation in place.
+capacitance, so the loop is compensated as a Miller amplifier. The
+compensation is split in two parts. A Miller capacitor of about 13 pF runs
+from node A through Rz (about 67 kOhm) to the gate net GP_G, and a second
+capacitor of about 10 pF runs from node A to the source of the OTA output
+cascode (port CMP). The Tian probe sits between the OTA output GP_O and
+GP_G, so it breaks the buffer loop with its compensation in place.
 
-Returning Cc to the source of the OTA output cascode was tried first, as
-the second review suggested. With 0.5 to 1.25 uA in the output branch the
-cascode source is not a low enough impedance, its pole gm4/Cc falls inside
-the loop bandwidth, and the common-mode loop oscillated (design failure
-note F1).
+The split sets the speed of the differential loop. In differential mode node
+A sits on Rg / 2, so the main device has a voltage gain of only about 0.2
+and a Miller capacitor on GP loads it almost as a plain capacitor. The part
+at the cascode source carries the same current into GP in common mode but
+adds little to GP in differential mode. With all 20 pF on GP, the
+differential loop crossed over at 19 to 28 kHz at ss_000C_1v62 and the
+reading at READY was 0.87% from its final value (design failure note F16).
+The split raises the crossover to 27 to 40 kHz at that corner. All of the
+compensation at the cascode source oscillates in common mode, because the
+output branch of 1.25 uA gives the cascode source too high an impedance
+(note F1).
 
-The wake-up problem of S1 was the charge on Cc. The plan parked GP at AVDD
-and left node A near AVSS, so Cc had to move by about 2 V at wake-up. Nodes
-A and B are now pulled to AVDD with GP in power-down, which leaves Cc within
-about 0.4 V of its operating voltage. The main devices meet their flicker
-share with about 490 um2 each, which puts about 5 pF on GP. The folding current of each OTA (2.0 uA) now
-exceeds its tail current (1.5 uA), so the folding node no longer collapses
-while the loops slew under the clamp (note F3).
+The charge on Cc at wake-up is kept small as well. The plan parked GP at
+AVDD and left node A near AVSS, so Cc had to move by about 2 V. Nodes A and
+B are now pulled to AVDD with GP in power-down, which leaves the Miller
+capacitor within about 0.5 V of its operating voltage. The main devices meet
+their flicker share with about 490 um2 each, which puts about 5 pF on GP.
+The folding current of each OTA (2.0 uA) exceeds its tail current (1.5 uA),
+so the folding node does not collapse while the loops slew under the clamp
+(note F3).
 
 The run of ``signoff run signoff/wickbridge.toml`` on the schematic gave a
-wake time of 39.8 us at ff_085C_1v98, 41.3 us at tt_027C_1v80 and 49.0 us at
-ss_000C_1v62, and
-phase margins of at least 62.6 degrees, the lowest being the common-mode
-figure at ff_085C_1v98. The reading at READY is still 0.87% from its final
-value at ss_000C_1v62, where the differential loop, loaded by Cc on GP and
-by Rg / 2 at node A, settles with a time constant near 8 us,
-and the common-mode step still moves OUT by 11 to 15 mV. Both are listed
-in signoff/pending.
+wake time of 39.6 us at ff_085C_1v98, 40.9 us at tt_027C_1v80 and 42.8 us at
+ss_000C_1v62, a reading at READY within 0.20% of its final value and phase
+margins of at least 63.3 degrees, the lowest being the common-mode figure at
+ss_000C_1v62.
+
+A 20 mV common-mode step on the bridge in 1 us still moves OUT by 13 to
+19 mV, against the project limit of 3.2 mV, and is listed in
+signoff/pending. The common-mode loop crosses over near 200 kHz, so A and B
+lag the bridge by about 16 mV during the edge. At full scale the two loops
+run at different currents and follow the edge differently, and the
+difference reaches OUT with the gain of 32 (note F17).

@@ -139,3 +139,14 @@ def test_dead_n_loop_gives_no_figure(tmp_path):
     # pm_p_deg is measured before the N loop and may stand
     broken = run_bench(tmp_path, gm1_n="0.05u")
     assert not {"pm_n_deg", "pm_cm_deg", "pm_dm_deg"} & set(broken)
+
+
+# ----------------------------------------------------------------------------
+# Wrong loop sign
+# ----------------------------------------------------------------------------
+def test_positive_feedback_gives_negative_margin(tmp_path):
+    # The return ratio then starts at 180 degrees, so the lag at the crossing
+    # wraps past zero and the margin must come out below zero.
+    inverted = run_bench(tmp_path, gm2_p="-1m")
+    assert inverted["pm_p_deg"] < 0
+    assert inverted["pm_cm_deg"] < 0

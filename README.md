@@ -25,7 +25,7 @@ The cells are listed in the following table.
 | Cell | Contents |
 |---|---|
 | wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
-| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, Miller Cc and Rz of each loop |
+| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, split compensation of each loop (Miller Cc with Rz, and a capacitor to the OTA cascode source) |
 | wb_bias | beta-multiplier reference, start-up, power-down switches, bias and cascode lines, BIAS_OK |
 | wb_lvlshift | DVDD to AVDD shifter for BIAS_EN and CLAMP |
 | wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
@@ -42,28 +42,28 @@ The table below gives every row of the specification and of the project's own co
 |---|---|---|---|---|---|
 | supply_current | at most 24 uA | 23.47 uA | tt_027C_1v80 | schematic | met |
 | powerdown_current | at most 200 nA | 2.26 nA | ff_085C_1v98 | schematic | met |
-| wake_time | at most 50 us | 48.99 us | ss_000C_1v62 | schematic | met, extraction pending |
-| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.65 V/V | ss_000C_1v62 | schematic | met, extraction pending |
+| wake_time | at most 50 us | 42.77 us | ss_000C_1v62 | schematic | met, extraction pending |
+| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.73 V/V | ss_000C_1v62 | schematic | met, extraction pending |
 | cmrr (20 samples) | at least 70 dB | 84.6 dB | ff_085C_1v98 | schematic | met |
 | noise | at most 5 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_p | at least 60 deg | 102.6 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_n | at least 60 deg | 103.4 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_cm | at least 60 deg | 62.6 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_dm | at least 60 deg | 80.1 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_p | at least 60 deg | 99.5 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_n | at least 60 deg | 101.5 deg | ff_085C_1v98 | schematic | met, extraction pending |
+| phase_margin_cm | at least 60 deg | 63.3 deg | ss_000C_1v62 | schematic | met, extraction pending |
+| phase_margin_dm | at least 60 deg | 80.4 deg | ff_085C_1v98 | schematic | met, extraction pending |
 | cmrr_stretch | at least 90 dB | 84.6 dB | ff_085C_1v98 | schematic | missed (stretch) |
 | noise_stretch | at most 3 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | missed (stretch) |
-| function_typical | 31.04 to 32.96 V/V | 31.91 V/V | tt_027C_1v80 | schematic | met |
-| function | 31.04 to 32.96 V/V | 31.69 V/V | ss_000C_1v62 | schematic | met |
+| function_typical | 31.04 to 32.96 V/V | 31.96 V/V | tt_027C_1v80 | schematic | met |
+| function | 31.04 to 32.96 V/V | 31.92 V/V | ss_000C_1v62 | schematic | met |
 | bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | schematic | met |
 | bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | schematic | met |
 | model_gain | -2 to 2 % | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | logic | pending, not built |
 | flow_drc, flow_setup_*, flow_hold_* | 0, at least 0 ns | | | flow | pending, not built |
-| cm_step (project) | at most 3.2 mV | 14.7 mV | ss_000C_1v62 | schematic | missed |
+| cm_step (project) | at most 3.2 mV | 19.1 mV | ss_000C_1v62 | schematic | missed |
 | ready_time (project) | at most 50 us | 45.3 us | ss_000C_1v62 | schematic | met |
-| ready_settled (project) | at most 0.5 % | 0.87 % | ss_000C_1v62 | schematic | missed |
+| ready_settled (project) | at most 0.5 % | 0.20 % | ss_000C_1v62 | schematic | met |
 | bias_at_release (project) | at most 1 % | 0.001 % | ss_000C_1v62 | schematic | met |
-| ramp_ready_valid (project) | at most 0.5 % | 0.71 % | ss_000C_1v62 | schematic | missed |
+| ramp_ready_valid (project) | at most 0.5 % | 0.11 % | ss_000C_1v62 | schematic | met |
 | ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | schematic | met |
 | ok_unpowered (project) | at most 0.1 V | 0.009 V | ff_085C_1v98 | schematic | met |
 
