@@ -161,7 +161,10 @@ of the core and the bias.
 ========================================
 
 These failures were met on the whole channel with the channel and loop
-benches, run one corner at a time with ``signoff sim``.
+benches, run one corner at a time with ``signoff sim``. The waveforms, the
+step with no differential input and the OTA transconductance behind F17
+came from plain ngspice runs of the same decks and of the OTA alone, which
+are not part of the project.
 
 .. list-table::
    :header-rows: 1

@@ -138,10 +138,9 @@ The split sets the speed of the differential loop. In differential mode node
 A sits on Rg / 2, so the main device has a voltage gain of only about 0.2
 and a Miller capacitor on GP loads it almost as a plain capacitor. The part
 at the cascode source carries the same current into GP in common mode but
-adds little to GP in differential mode. With all 20 pF on GP, the
-differential loop crossed over at 19 to 28 kHz at ss_000C_1v62 and the
-reading at READY was 0.87% from its final value (design failure note F16).
-The split raises the crossover to 27 to 40 kHz at that corner. All of the
+adds little to GP in differential mode, which raises the differential
+crossover at ss_000C_1v62 from 19 to 28 kHz to 27 to 40 kHz (design failure
+note F16 gives the reading at READY before and after). All of the
 compensation at the cascode source oscillates in common mode, because the
 output branch of 1.25 uA gives the cascode source too high an impedance
 (note F1).
@@ -155,15 +154,12 @@ The folding current of each OTA (2.0 uA) exceeds its tail current (1.5 uA),
 so the folding node does not collapse while the loops slew under the clamp
 (note F3).
 
-The run of ``signoff run signoff/wickbridge.toml`` on the schematic gave a
-wake time of 39.6 us at ff_085C_1v98, 40.9 us at tt_027C_1v80 and 42.8 us at
+The CI run of 2026-12-25 (``signoff run signoff/wickbridge.toml`` on the
+schematic) gave a wake time of 39.6 us at ff_085C_1v98, 40.9 us at tt_027C_1v80 and 42.8 us at
 ss_000C_1v62, a reading at READY within 0.20% of its final value and phase
 margins of at least 63.3 degrees, the lowest being the common-mode figure at
 ss_000C_1v62.
 
-A 20 mV common-mode step on the bridge in 1 us still moves OUT by 13 to
-19 mV, against the project limit of 3.2 mV, and is listed in
-signoff/pending. The common-mode loop crosses over near 200 kHz, so A and B
-lag the bridge by about 16 mV during the edge. At full scale the two loops
-run at different currents and follow the edge differently, and the
-difference reaches OUT with the gain of 32 (note F17).
+A 20 mV common-mode step on the bridge in 1 us still moves OUT well beyond
+the project limit of 3.2 mV and is listed in signoff/pending. Its cause and
+the attempt made are in note F17.
