@@ -10,7 +10,7 @@ TABLES  := build/tables/nfet_01v8.csv build/tables/pfet_01v8.csv
 SIZES   := build/sizes/wb_sizes.spice
 COSIM   := build/rtl/wb_seq.vvp
 
-.PHONY: all tables netlist rtl typ layout model flow test check clean
+.PHONY: all tables netlist rtl typ crossings layout model flow test check clean
 
 all: netlist rtl
 
@@ -46,6 +46,13 @@ $(COSIM): rtl/wb_seq.sv rtl/wb_seq_cosim.sv
 
 typ: netlist rtl
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Crossings between the corners, run once outside CI
+# ----------------------------------------------------------------------------
+
+crossings: netlist rtl
+	bash benches/crossings.sh
 
 # ----------------------------------------------------------------------------
 # Parts not built yet

@@ -1,8 +1,8 @@
 * ============================================================================
 * channel.sp    whole channel woken three times by EN
 * ============================================================================
-* Wake-ups: +10 mV after a long off time, -10 mV after 10 us off, then a
-* 20 mV common-mode step, and -10 mV again after a long off time.
+* Wake-ups: +10 mV after a long off time, -10 mV after 10 us off, and -10 mV
+* again after a long off time.
 
 .include $ROOT/cells/wb_analog.spice
 .include $ROOT/cells/wb_channel.spice
@@ -14,8 +14,8 @@ Vref   vref_s 0 0.9
 Rref   vref_s VREF 1k
 
 * bridge, Thevenin form of 5 kOhm arms
-Vinp   inp_s 0 pwl(0 0.905 78u 0.905 79u 0.895 140u 0.895 141u 0.915 175u 0.915 176u 0.895)
-Vinn   inn_s 0 pwl(0 0.895 78u 0.895 79u 0.905 140u 0.905 141u 0.925 175u 0.925 176u 0.905)
+Vinp   inp_s 0 pwl(0 0.905 78u 0.905 79u 0.895)
+Vinn   inn_s 0 pwl(0 0.895 78u 0.895 79u 0.905)
 Rbp    inp_s INP 2.5k
 Rbn    inn_s INN 2.5k
 
@@ -78,12 +78,11 @@ let ready_err_pct = max(err_a, err_c)
 echo "ready_err_pct = $&ready_err_pct"
 echo "ready_err_short_pct = $&err_b"
 
-* common-mode step
-meas tran before_cm find step at=140u
-let cm_move = abs(step - before_cm)
-meas tran cm_peak max cm_move from=140u to=168u
-let cm_step_mv = cm_peak * 1e3
-echo "cm_step_mv = $&cm_step_mv"
+* hold of the reading, from READY falling to the clamp engaging
+meas tran t_ready_fall when v(ready)=ready_level fall=1
+meas tran t_clamp_back when v(xchannel.clamp_d)=ready_level rise=last from=0 to=84u
+let clamp_lag_us = (t_clamp_back - t_ready_fall) * 1e6
+echo "clamp_lag_us = $&clamp_lag_us"
 
 * bias lines at clamp release, as a share of each line's swing from its off rail
 let clamp_level = v(dvdd)[0] / 2

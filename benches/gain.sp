@@ -28,22 +28,33 @@ Cload OUT 0 2p
 .control
 set num_threads=1
 
-* full scale, both signs
-alter vinp dc = 0.905
-alter vinn dc = 0.895
-op
-let out_pos = v(out) - v(vref)
-set out_pos_text = "$&out_pos"
-alter vinp dc = 0.895
-alter vinn dc = 0.905
-op
-let out_neg = v(out) - v(vref)
+* OUT - VREF at each differential input; each analysis opens a new plot,
+* so every reading is carried as text
+foreach input -10.5m -10m -9.5m -0.5m 0 0.5m 9.5m 10m 10.5m
+  alter vinp dc = 0.9 + $input / 2
+  alter vinn dc = 0.9 - $input / 2
+  op
+  let reading = v(out) - v(vref)
+  set out_$input = "$&reading"
+end
 
-* each analysis opens a new plot, so the first result is carried as text
-let out_pos = $out_pos_text
+* full scale, both signs
+let out_pos = $out_10m
+let out_neg = $out_-10m
 let gain = (out_pos - out_neg) / 0.02
 echo "gain = $&gain"
 echo "out_pos_v = $&out_pos"
 echo "out_neg_v = $&out_neg"
+
+* input-referred offset
+let gain_mid = ($out_0.5m - $out_-0.5m) / 1m
+let offset_uv = 1e6 * $out_0 / gain_mid
+echo "offset_uv = $&offset_uv"
+
+* slope at each end of full scale against the middle, with this sample's offset
+let slope_pos = ($out_10.5m - $out_9.5m) / 1m
+let slope_neg = ($out_-9.5m - $out_-10.5m) / 1m
+let end_slope_pct = 100 * (1 - min(slope_pos, slope_neg) / gain_mid)
+echo "end_slope_pct = $&end_slope_pct"
 .endc
 .end

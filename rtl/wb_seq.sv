@@ -90,6 +90,12 @@ module wb_seq #(
             state_next = STATE_OFF;
         end
 
+        // READY always falls one clock before the clamp engages, so a hub
+        // that samples OUT on the falling edge of READY still reads it.
+        if (state == STATE_READY && state_next != STATE_READY) begin
+            state_next = STATE_SETTLE;
+        end
+
         if (state_next != state || (state == STATE_BIAS && !bias_good)) begin
             count_next = '0;
         end else if (count == count_t'(LONGEST)) begin

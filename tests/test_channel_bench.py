@@ -37,8 +37,13 @@ def test_ready_error_takes_worst(known):
     assert known["ready_err_pct"] == pytest.approx(20.0, rel=1e-2)
 
 
-def test_common_mode_step(known):
-    assert known["cm_step_mv"] == pytest.approx(2.0, rel=2e-2)
+def test_clamp_after_ready(known):
+    assert known["clamp_lag_us"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_clamp_before_ready_is_negative(tmp_path):
+    early = run_bench(tmp_path, clamp_back="74u")
+    assert early["clamp_lag_us"] == pytest.approx(-1.0, abs=0.01)
 
 
 def test_bias_error_at_release(known):

@@ -4,14 +4,14 @@
 * Test input only. OUT ramps linearly to each full-scale step in 30 us, so the
 * 0.5% band is entered 0.15 us before the end of the ramp.
 
-.param ready_a = 40u  ready_b = 120u  ready_c = 255u  bump = 2m
+.param ready_a = 40u  ready_b = 120u  ready_c = 255u  clamp_back = 76u
 
 .subckt wb_channel AVDD AVSS DVDD INP INN OUT VREF EN CLK RST_N READY
 Vout  OUT VREF pwl(0 0 5u 0 35u 0.32 75u 0.32 85u 0 115u -0.32
-+                  145u -0.32 145.5u {-0.32+bump} 146u -0.32 230u -0.32 231u 0 261u -0.32)
++                  230u -0.32 231u 0 261u -0.32)
 Vready READY 0 pwl(0 0 {ready_a} 0 {ready_a+5n} 1.8 75u 1.8 75.005u 0
 +                  {ready_b} 0 {ready_b+5n} 1.8 170u 1.8 170.005u 0 {ready_c} 0 {ready_c+5n} 1.8)
-Vclamp clamp_d 0 pwl(0 1.8 20u 1.8 20.005u 0)
+Vclamp clamp_d 0 pwl(0 1.8 20u 1.8 20.005u 0 {clamp_back} 0 {clamp_back+5n} 1.8)
 Xanalog AVDD clamp_d analog_stub
 .ends wb_channel
 

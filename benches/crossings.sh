@@ -1,0 +1,38 @@
+#!/usr/bin/env bash
+# ============================================================================
+# crossings.sh    shortest benches at the crossings between corners
+# ============================================================================
+set -euo pipefail
+cd "$(dirname "$0")/.."
+
+config=benches/crossings.toml
+benches=(startup loop shift supply gain noise channel cmstep)
+out=build/crossings
+mkdir -p "$out"
+
+# label, corner, extra settings
+crossings=(
+  "ff_hot_low      ff_085C_1v98          --at vdd=1.62 --at vaon=1.62"
+  "ss_hot          ss_000C_1v62          --at temp=85"
+  "tt_rc_low       tt_027C_1v80_rc_low"
+  "tt_rc_high      tt_027C_1v80_rc_high"
+  "ss_avdd_high    ss_000C_1v62          --at vdd=1.98"
+  "ss_dvdd_high    ss_000C_1v62          --at vaon=1.98"
+)
+
+status=0
+: > "$out/summary.txt"
+for line in "${crossings[@]}"; do
+  read -r label corner extra <<< "$line"
+  for bench in "${benches[@]}"; do
+    # nominal devices only; rows that need mismatch samples print their
+    # figures but are not judged here
+    command="signoff sim $config $bench --corner $corner --samples 0 ${extra:-} --out $out/$label/$bench"
+    echo "== $label $bench: $command" | tee -a "$out/summary.txt"
+    if ! $command > "$out/$label.$bench.log" 2>&1; then
+      status=1
+    fi
+    grep -E "^(row|$bench )" "$out/$label.$bench.log" >> "$out/summary.txt" || status=1
+  done
+done
+exit $status
