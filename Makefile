@@ -9,6 +9,7 @@ CORNER  ?= tt_027C_1v80
 TABLES  := build/tables/nfet_01v8.csv build/tables/pfet_01v8.csv
 SIZES   := build/sizes/wb_sizes.spice
 COSIM   := build/rtl/wb_seq.vvp
+GDS     := build/gds/wb_core.gds
 
 .PHONY: all tables netlist rtl typ crossings layout model flow test check clean
 
@@ -44,8 +45,18 @@ $(COSIM): rtl/wb_seq.sv rtl/wb_seq_cosim.sv
 # Channel at typical
 # ----------------------------------------------------------------------------
 
-typ: netlist rtl
+typ: netlist rtl $(GDS)
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
+
+# ----------------------------------------------------------------------------
+# Core layout
+# ----------------------------------------------------------------------------
+
+$(GDS): layout/wb_core.py layout/devices.py cells/wb_sizes.spice
+	$(PYTHON) layout/wb_core.py --out $@
+
+layout: $(GDS)
+	$(SIGNOFF) run signoff/wb_core.toml
 
 # ----------------------------------------------------------------------------
 # Crossings between the corners, run once outside CI
@@ -59,7 +70,7 @@ crossings: netlist rtl
 # ----------------------------------------------------------------------------
 # These stop with an error so that nothing reads a missing part as a pass.
 
-layout model flow:
+model flow:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
 
 # ----------------------------------------------------------------------------
@@ -69,7 +80,7 @@ layout model flow:
 test: $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
-check: $(SIZES) rtl test
+check: $(SIZES) rtl $(GDS) test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

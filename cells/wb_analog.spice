@@ -17,4 +17,14 @@ Xcore  AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP GP GN GN wb_core
 * output clamp
 Xclamp AVDD AVSS CLAMP OUT VREF wb_clamp
 
+* ----------------------------------------------------------------------------
+* Estimated wire loads
+* ----------------------------------------------------------------------------
+* Nets between the cells. Wiring inside wb_core comes from its extraction.
+Cwire_out OUT  AVSS 100f
+Cwire_vbn VBN  AVSS 100f
+Cwire_vcn VCN  AVSS 100f
+Cwire_vbp VBP  AVSS 100f
+Cwire_vcp VCP  AVSS 100f
+
 .ends wb_analog

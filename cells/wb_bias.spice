@@ -85,15 +85,18 @@ XDBN   VBN     VBN     AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_nu} L={bias_l
 * ----------------------------------------------------------------------------
 * VBP line
 * ----------------------------------------------------------------------------
-* 4 unit diodes against 4 copies of XMN1, at least 1.5 uA at the slow corner
-XDBP1  VBP     VBP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
+* 4 unit diodes against 4 copies of XMN1, at least 1.5 uA at the slow corner.
+* Their common source carries one 50 kOhm unit, the same drop as the
+* degenerated fold sources of wb_ota.
+XDBP1  VBP     VBP     SBP  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
 + ad={bias_w_bpd*0.29} as={bias_w_bpd*0.29} pd={2*bias_w_bpd+0.58} ps={2*bias_w_bpd+0.58}
-XDBP2  VBP     VBP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
+XDBP2  VBP     VBP     SBP  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
 + ad={bias_w_bpd*0.29} as={bias_w_bpd*0.29} pd={2*bias_w_bpd+0.58} ps={2*bias_w_bpd+0.58}
-XDBP3  VBP     VBP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
+XDBP3  VBP     VBP     SBP  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
 + ad={bias_w_bpd*0.29} as={bias_w_bpd*0.29} pd={2*bias_w_bpd+0.58} ps={2*bias_w_bpd+0.58}
-XDBP4  VBP     VBP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
+XDBP4  VBP     VBP     SBP  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_bpd} L={bias_l_bpd}
 + ad={bias_w_bpd*0.29} as={bias_w_bpd*0.29} pd={2*bias_w_bpd+0.58} ps={2*bias_w_bpd+0.58}
+XRBP   AVDD    SBP     AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 XKBP1  VBP     N       AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_ref} L={bias_l_ref} nf={bias_nf_ref}
 + ad={bias_w_ref*0.29} as={bias_w_ref*0.29} pd={2*bias_w_ref+0.58*bias_nf_ref} ps={2*bias_w_ref+0.58*bias_nf_ref}
 XKBP2  VBP     N       AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_ref} L={bias_l_ref} nf={bias_nf_ref}
@@ -157,8 +160,8 @@ XSCN   VCN     ENB     AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_swn} L={bias_
 * ----------------------------------------------------------------------------
 * VBP current check
 * ----------------------------------------------------------------------------
-* VBP copy at I_REF / 4
-XOKP   D       VBP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_okp} L={bias_l_okp}
+* VBP copy at I_REF / 4, from the degenerated source of the diodes
+XOKP   D       VBP     SBP  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_okp} L={bias_l_okp}
 + ad={bias_w_okp*0.29} as={bias_w_okp*0.29} pd={2*bias_w_okp+0.58} ps={2*bias_w_okp+0.58}
 * VBN sink at half of the copy
 XOKN1  D       VBN     OK1  AVSS sky130_fd_pr__nfet_01v8 W={bias_w_okn} L={bias_l_okn}

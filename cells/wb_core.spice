@@ -13,18 +13,61 @@ XOTAP  AVDD AVSS A INP GP_O CMP_P VBN VCN VBP VCP wb_ota
 XOTAN  AVDD AVSS B INN GN_O CMP_N VBN VCN VBP VCP wb_ota
 
 * Miller capacitor with its nulling resistor, ending on the gate side of
-* the loop break so that the stability probe leaves it in place
-XCCP   A    RZP  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+* the loop break so that the stability probe leaves it in place. Each one
+* is taken from the other loop's node (B to GP, A to GN). In common mode A
+* and B move together and this is plain Miller compensation. In differential
+* mode the far node moves against GP, so the capacitor loads GP by about
+* (1 - G) instead of (1 + G) times its value, with G near 0.25. The kit's
+* MIM is at most 30 um on a side, so each capacitor is built of equal units.
+XCCP1  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP2  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP3  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP4  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP5  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP6  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP7  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP8  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP9  B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP10 B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP11 B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCP12 B    RZP   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
 XRZP   RZP  GP_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
-XCCN   B    RZN  sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN1  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN2  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN3  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN4  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN5  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN6  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN7  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN8  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN9  A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN10 A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN11 A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
+XCCN12 A    RZN   sky130_fd_pr__cap_mim_m3_1 W={core_w_cc} L={core_l_cc}
 XRZN   RZN  GN_G AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_rz}
 
 * The rest of the compensation returns to the source of the OTA output
 * cascode. In differential mode node A sits on Rg / 2 and barely moves, so
 * this part adds little to GP and the differential loop stays fast enough
 * to settle before READY. All of it there would oscillate in common mode.
-XCKP   A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
-XCKN   B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP1  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP2  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP3  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP4  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP5  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP6  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP7  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP8  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKP9  A    CMP_P sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN1  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN2  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN3  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN4  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN5  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN6  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN7  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN8  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
+XCKN9  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
 
 * ----------------------------------------------------------------------------
 * Main devices and copies
@@ -94,7 +137,10 @@ XRO4   RO3  VREF AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
 * ----------------------------------------------------------------------------
 * BIAS_EN low pulls GP and GN to AVDD, which turns off the main devices.
 * Nodes A and B are pulled to AVDD as well, so Cc sleeps near its operating
-* voltage and need not be slewed through 2 V at wake-up.
+* voltage and need not be slewed through 2 V at wake-up. CMP_P and CMP_N go
+* to AVDD too. Left floating they leak to AVSS during a long off time at
+* 85 C, and the cascode-node capacitor then has to be recharged by about
+* 1.6 V from the fold current before the loops can settle.
 XMSWP  GP_G BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
 + ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
 XMSWN  GN_G BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
@@ -103,18 +149,9 @@ XMSWA  A    BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw
 + ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
 XMSWB  B    BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
 + ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
-
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-Cwire_a   A    AVSS 50f
-Cwire_b   B    AVSS 50f
-Cwire_gp  GP_G AVSS 50f
-Cwire_gn  GN_G AVSS 50f
-Cwire_out OUT  AVSS 100f
-Cwire_vbn VBN  AVSS 100f
-Cwire_vcn VCN  AVSS 100f
-Cwire_vbp VBP  AVSS 100f
-Cwire_vcp VCP  AVSS 100f
+XMSWCP CMP_P BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
+XMSWCN CMP_N BIAS_EN AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_sw} L={core_l_sw}
++ ad={core_w_sw*0.29} as={core_w_sw*0.29} pd={2*core_w_sw+0.58} ps={2*core_w_sw+0.58}
 
 .ends wb_core
