@@ -301,3 +301,18 @@ copies of the project.
        the step, but 0.80% at READY there and 0.64% at ss_000C_1v62. Half
        of each gave 0.54% at READY and 0.51% in the ramp. No mix meets both
        rows, so the rows stay in signoff/pending with their figures.
+   * - F22
+     - VCP sits at 0.092 V at ss_000C_1v62_rc_low, so its NMOS feed works
+       at the edge of saturation. This is still open.
+     - VCP equals the folding-source drain FN minus the Vsg of the OTA
+       cascode XM3, which is 1.17 V at that corner. The folding source
+       needs about 0.31 V from AVDD, so VCP can rise to about 0.135 V at
+       most before the folding sources leave saturation. The two-diode
+       stack already follows that need within 35 mV at every corner.
+     - A res_high_po stack of 14 units (0.7 MOhm) with one wider diode in
+       place of the two diodes raised VCP to 0.119 V, but the folding-source
+       margin at ff_085C_1v98 fell from 24 to 6 mV and the lowest
+       common-mode margin by 2 degrees, so it was not kept. A stack that
+       reached 0.21 V took the folding sources out of saturation at every
+       corner (noise 4.98 uVrms, common-mode margin 61.6 degrees). A real
+       fix needs a lower Vsg in the OTA cascodes.

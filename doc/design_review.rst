@@ -212,7 +212,11 @@ are listed in the following table.
      - Startup bench at ss_000C_1v62_rc_low. VCP sat at 0.092 V, so its
        NMOS feed was at the edge of saturation.
      - minor
-     - See section 4.
+     - Not fixed. VCP equals the folding-source drain minus the Vsg of the
+       OTA cascode, so with the folding sources saturated it cannot rise
+       above about 0.135 V at that corner. A resistor stack in place of
+       the upper VCP diode reached only 0.119 V and cost 2 degrees of
+       common-mode margin (design failure note F22).
      - startup bench at every corner (vcp_v, printed)
    * - V5
      - ``make typ`` exited with an error because the channel bench also

@@ -7,7 +7,7 @@
 module wb_seq #(
     parameter int N_OFF   = 4,
     parameter int N_CLAMP = 30,
-    parameter int N_READY = 11
+    parameter int N_READY = 12
 ) (
     input  logic CLK,
     input  logic RST_N,
