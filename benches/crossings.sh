@@ -25,9 +25,20 @@ status=0
 for line in "${crossings[@]}"; do
   read -r label corner extra <<< "$line"
   for bench in "${benches[@]}"; do
+    settings=${extra:-}
+
+    # loop and startup have no DVDD, so a DVDD setting means nothing there
+    if [[ $bench == loop || $bench == startup ]]; then
+      settings=$(sed -E 's/--at vaon=[0-9.]+//' <<< "$settings")
+      if [[ -n ${extra:-} && -z ${settings// } ]]; then
+        echo "== $label $bench: not run, the bench has no DVDD" | tee -a "$out/summary.txt"
+        continue
+      fi
+    fi
+
     # nominal devices only; rows that need mismatch samples print their
     # figures but are not judged here
-    command="signoff sim $config $bench --corner $corner --samples 0 ${extra:-} --out $out/$label/$bench"
+    command="signoff sim $config $bench --corner $corner --samples 0 $settings --out $out/$label/$bench"
     echo "== $label $bench: $command" | tee -a "$out/summary.txt"
     if ! $command > "$out/$label.$bench.log" 2>&1; then
       status=1

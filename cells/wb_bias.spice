@@ -131,7 +131,7 @@ XCCP   BCP     VBN     AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_cbst} L={bias
 * ----------------------------------------------------------------------------
 * VCN line
 * ----------------------------------------------------------------------------
-* feed, I_REF / 4
+* feed, about half of I_REF, for the headroom of the degenerated OTA mirror
 XFCN   VCN     P       AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cnf} L={bias_l_cnf}
 + ad={bias_w_cnf*0.29} as={bias_w_cnf*0.29} pd={2*bias_w_cnf+0.58} ps={2*bias_w_cnf+0.58}
 * diode stack, puts the VBN unit drain near 0.3 V

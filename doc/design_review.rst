@@ -33,12 +33,11 @@ The findings of the first pass are listed in the following table.
        with no phase margin. A single loop break cannot show it.
      - serious
      - Each buffer is compensated as a two-stage amplifier with a capacitive
-       load. A kit MIM capacitor runs from node A through a res_high_po
-       nulling resistor to the gate of the main device, and a second MIM
-       capacitor from node A to the source of the OTA output cascode
-       (section 2).
+       load. A kit MIM capacitor runs through a res_high_po nulling resistor
+       to the gate of the main device, and a second MIM capacitor from node
+       A to the source of the OTA output cascode (section 2).
      - loop bench (pm_p_deg, pm_n_deg, pm_cm_deg, pm_dm_deg at -10, 0 and
-       +10 mV); channel bench common-mode step (cm_step_mv)
+       +10 mV); cmstep bench (cm_step_mv, cm_recover_us)
    * - R2
      - Noise-sized input devices put 4 to 5 pF on node A, which lowers the
        node-A pole towards the loop crossover.
@@ -128,41 +127,35 @@ The findings of the second pass are listed in the following table.
 Each buffer is a two-stage amplifier, the folded-cascode OTA and the PMOS
 main device, with node A as its output. In common mode node A carries only
 capacitance, so the loop is compensated as a Miller amplifier. The
-compensation is split in two parts. A Miller capacitor of about 13 pF runs
-from node A through Rz (about 67 kOhm) to the gate net GP_G, and a second
-capacitor of about 10 pF runs from node A to the source of the OTA output
-cascode (port CMP). The Tian probe sits between the OTA output GP_O and
-GP_G, so it breaks the buffer loop with its compensation in place.
+compensation is split in two parts. A Miller capacitor of about 18 pF runs
+through Rz (about 67 kOhm) to the gate net, and a second capacitor of about
+10 pF runs from node A to the source of the OTA output cascode (port CMP).
+The Tian probe sits between the OTA output GP_O and GP_G, so it breaks the
+buffer loop with its compensation in place.
 
-The split sets the speed of the differential loop. In differential mode node
-A sits on Rg / 2, so the main device has a voltage gain of only about 0.2
-and a Miller capacitor on GP loads it almost as a plain capacitor. The part
-at the cascode source carries the same current into GP in common mode but
-adds little to GP in differential mode, which raises the differential
-crossover at ss_000C_1v62 from 19 to 28 kHz to 27 to 40 kHz (design failure
-note F16 gives the reading at READY before and after). All of the
-compensation at the cascode source oscillates in common mode, because the
-output branch of 1.25 uA gives the cascode source too high an impedance
-(note F1).
+The Miller capacitors are cross-coupled. The one that ends on GP_G starts
+at node B, and the one that ends on GN_G at node A. In common mode A and B
+move together, so this is plain Miller compensation. In differential mode
+node A sits on Rg / 2 and the main device gains only about 0.25, so the far
+node moves against GP and the capacitor loads GP by about (1 - G) instead
+of (1 + G) times its value. The part at the cascode source carries current
+into GP in common mode but adds little to GP in differential mode. Together
+they let the common-mode loop keep its margin with low passives while the
+differential loop settles before READY with high passives (design failure
+notes F16 and F20). The price is a slow differential tail after a
+common-mode move at full scale, which note F21 describes.
 
-The charge on Cc at wake-up is kept small as well. The plan parked GP at
-AVDD and left node A near AVSS, so Cc had to move by about 2 V. Nodes A and
-B are now pulled to AVDD with GP in power-down, which leaves the Miller
-capacitor within about 0.5 V of its operating voltage. The main devices meet
-their flicker share with about 490 um2 each, which puts about 5 pF on GP.
-The folding current of each OTA (2.0 uA) exceeds its tail current (1.5 uA),
-so the folding node does not collapse while the loops slew under the clamp
-(note F3).
+The charge on the capacitors at wake-up is kept small as well. Nodes A and
+B, the gate nets and the OTA folding nodes are pulled to AVDD in
+power-down, and a follower from VBP holds the folding nodes up until the
+folding sources conduct (note F18). The folding current of each OTA
+(1.88 uA) exceeds its tail current (1.5 uA), so the folding node does not
+collapse while the loops slew under the clamp (note F3). The clamp is held
+for 30 clocks after BIAS_OK and READY follows 12 clocks after the release.
 
-The CI run of 2026-12-25 (``signoff run signoff/wickbridge.toml`` on the
-schematic) gave a wake time of 39.6 us at ff_085C_1v98, 40.9 us at tt_027C_1v80 and 42.8 us at
-ss_000C_1v62, a reading at READY within 0.20% of its final value and phase
-margins of at least 63.3 degrees, the lowest being the common-mode figure at
-ss_000C_1v62.
-
-A 20 mV common-mode step on the bridge in 1 us still moves OUT well beyond
-the project limit of 3.2 mV and is listed in signoff/pending. Its cause and
-the attempt made are in note F17.
+The figures of the loops, the wake-up and the common-mode step at every
+corner are in the results table of the README. Rows that are still missed
+are listed in signoff/pending.
 
 3 Review of the first cut
 =========================

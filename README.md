@@ -25,7 +25,7 @@ The cells are listed in the following table.
 | Cell | Contents |
 |---|---|
 | wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
-| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, split compensation of each loop (Miller Cc with Rz, and a capacitor to the OTA cascode source) |
+| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, and the compensation of each loop (a cross-coupled Miller capacitor with Rz, and a capacitor to the OTA cascode source); drawn by layout/wb_core.py |
 | wb_bias | beta-multiplier reference, start-up, power-down switches, bias and cascode lines, BIAS_OK |
 | wb_lvlshift | DVDD to AVDD shifter for BIAS_EN and CLAMP |
 | wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
@@ -83,21 +83,21 @@ The macro pins are listed below.
 | EN | input | DVDD | wakes the channel, asynchronous to CLK |
 | CLK | input | DVDD | 1 MHz |
 | RST_N | input | DVDD | always-on reset, active low |
-| READY | output | DVDD | OUT is valid |
+| READY | output | DVDD | OUT is valid; the clamp engages one clock after READY falls, so OUT may be sampled on that edge |
 
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, Icarus Verilog with ngspice's d_cosim library (ivlng), Python 3 with pytest, the SKY130 kit under `$PDK_ROOT` and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT` and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make typ` | builds the gm/ID tables, the sizes and the sequencer, and runs the whole channel at tt_027C_1v80, printing its figures |
+| `make typ` | builds the gm/ID tables, the sizes, the sequencer and the core layout, and runs the whole channel at tt_027C_1v80 with the extracted core, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in signoff/; .ci/run calls it |
 
-pytest is installed with `python3 -m pip install pytest` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl` and `make test`. `make layout`, `make model` and `make flow` stop with an error until those parts are built.
+pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl`, `make test`, `make layout` (layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row) and `make crossings` (benches/crossings.sh runs the shortest benches once at the crossings between corners, outside CI; doc/crossings.rst gives the results). `make model` and `make flow` stop with an error until those parts are built.
 
 ## 5 Repository
 
-The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks), sizing/ (gm/ID sweeps and sizing), signoff/ (configuration, locked limits copy, pending list), doc/ (design review and design failure notes) and tests/ (unit tests, cases/, faults/).
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), signoff/ (configurations, locked limits copy, pending list), doc/ (design review, design failure notes, crossings and the layout picture) and tests/ (unit tests, cases/, faults/).
