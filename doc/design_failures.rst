@@ -280,8 +280,10 @@ copies of the project.
        mode this is plain Miller compensation, and in differential mode it
        loads GP by about (1 - G) instead of (1 + G) times its value. The
        clamp count is 30 and the READY count 11 clocks. The lowest
-       common-mode margin is 67.0 degrees on the schematic. Two costs
-       remain (F21). Doubling Rg to 25 kOhm with Ro at 400 kOhm made the
+       common-mode margin is 67.0 degrees on the schematic. The extracted
+       core read 0.54% at READY at ff_085C_1v98_rc_high, so READY now
+       counts 12 clocks (0.47%, with READY 49.3 us after EN at
+       ss_000C_1v62). Two costs remain (F21). Doubling Rg to 25 kOhm with Ro at 400 kOhm made the
        differential loop twice as fast and halved the common-mode step, but
        it also doubled the input-referred noise voltage of the sinks,
        mirror and copies, which took the noise to 5.87 uVrms. An Rg of
@@ -291,7 +293,8 @@ copies of the project.
        AVDD ramp is 0.86% from its final value at ff_085C_1v98_rc_high
        (limit 0.5%), OUT needs 13.8 us to return within 0.5% after the
        common-mode step (stated time 10 us), and the step itself grew to
-       16.7 to 24.8 mV. These are still open.
+       16.7 to 24.8 mV. On the extracted core these are 0.86%, 14.5 us and
+       18.0 to 27.8 mV. They are still open.
      - Each capacitor couples one loop's gate to the other loop's node. This
        cross path gives the differential response a slow tail whenever the
        two loops are moved together while they carry unequal currents, as
@@ -316,3 +319,43 @@ copies of the project.
        reached 0.21 V took the folding sources out of saturation at every
        corner (noise 4.98 uVrms, common-mode margin 61.6 degrees). A real
        fix needs a lower Vsg in the OTA cascodes.
+
+6 Design targets not reached
+============================
+
+Beyond the limits of the specification, the five-corner closure aimed at
+noise of at most 4.5 uVrms, phase margins of at least 65 degrees on the
+extracted core and a supply current of at most 23 uA, each at the worst of
+the five corners. The CI run of 2026-12-25 gave the figures in the
+following table, and each is met against its limit but not against its
+target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 12 58
+
+   * - Target
+     - Reached
+     - Corner
+     - What was tried
+   * - noise at most 4.5 uVrms
+     - 4.93 uVrms
+     - ff_085C_1v98_rc_high
+     - Degenerated folding sources and OTA mirrors (from 5.38 uVrms, note
+       F19). A larger input pair gave 5.03 uVrms and lost 12.7 degrees of
+       common-mode margin, a larger tail broke the folding rule of F3, and
+       a four-device OTA mirror gave 4.96 uVrms with the top device out of
+       saturation. The input pairs carry about 60% of the noise power.
+   * - phase margins at least 65 degrees
+     - 64.4 degrees (common mode)
+     - ss_000C_1v62_rc_low
+     - 67.0 degrees on the schematic with the 18.1 pF cross-coupled Miller
+       capacitor. The extraction costs 2.7 degrees there. A larger
+       capacitor slows the differential loop at ff_085C_1v98_rc_high,
+       where the reading at READY is already 0.47% (note F20).
+   * - supply current at most 23 uA
+     - 23.32 uA
+     - tt_027C_1v80
+     - The wider VCN feed of note F19 adds to the bias current. Every OTA
+       and output current is set by the noise and the folding rule, so no
+       branch was cut.

@@ -198,7 +198,7 @@ are listed in the following table.
      - serious
      - The OTA folding nodes are parked at AVDD in power-down and held up
        at wake-up by VBP followers, and the clamp and READY counts are 30
-       and 11 clocks (notes F18 and F20).
+       and 12 clocks (notes F18 and F20).
      - channel bench at every corner (wake_time, ready_settled,
        ready_time)
    * - V4

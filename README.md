@@ -36,38 +36,46 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below gives every row of the specification and of the project's own configuration. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62 and ff_085C_1v98 (or the one corner that the row names), from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone, which ran `signoff run signoff/wickbridge.toml` on the schematic netlists and ended SIGNOFF OPEN; its figures are in build/signoff/wickbridge/spec/values.csv). No layout is drawn yet, so every figure comes from the schematic, with estimated wire loads, including the rows that the specification asks for on the extracted core.
+The table below gives every row of the specification and of the project's own configuration. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high (or the one corner that the row names), from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone, which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN; the figures are in build/signoff/wickbridge/spec/values.csv). In the Source column, "extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
-| supply_current | at most 24 uA | 23.47 uA | tt_027C_1v80 | schematic | met |
-| powerdown_current | at most 200 nA | 2.26 nA | ff_085C_1v98 | schematic | met |
-| wake_time | at most 50 us | 42.77 us | ss_000C_1v62 | schematic | met, extraction pending |
-| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.73 V/V | ss_000C_1v62 | schematic | met, extraction pending |
-| cmrr (20 samples) | at least 70 dB | 84.6 dB | ff_085C_1v98 | schematic | met |
-| noise | at most 5 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_p | at least 60 deg | 99.5 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_n | at least 60 deg | 101.5 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| phase_margin_cm | at least 60 deg | 63.3 deg | ss_000C_1v62 | schematic | met, extraction pending |
-| phase_margin_dm | at least 60 deg | 80.4 deg | ff_085C_1v98 | schematic | met, extraction pending |
-| cmrr_stretch | at least 90 dB | 84.6 dB | ff_085C_1v98 | schematic | missed (stretch) |
-| noise_stretch | at most 3 uVrms | 4.97 uVrms | ff_085C_1v98 | schematic | missed (stretch) |
-| function_typical | 31.04 to 32.96 V/V | 31.96 V/V | tt_027C_1v80 | schematic | met |
-| function | 31.04 to 32.96 V/V | 31.92 V/V | ss_000C_1v62 | schematic | met |
-| bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | schematic | met |
-| bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | schematic | met |
+| supply_current | at most 24 uA | 23.32 uA | tt_027C_1v80 | extracted | met |
+| powerdown_current | at most 200 nA | 3.07 nA | ff_085C_1v98 | extracted | met |
+| wake_time | at most 50 us | 47.85 us | ss_000C_1v62 | extracted | met |
+| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.51 V/V | ss_000C_1v62_rc_low | extracted | met |
+| cmrr (20 samples) | at least 70 dB | 83.9 dB | ff_085C_1v98 | extracted | met |
+| noise | at most 5 uVrms | 4.93 uVrms | ff_085C_1v98_rc_high | extracted | met |
+| phase_margin_p | at least 60 deg | 77.6 deg | ss_000C_1v62_rc_low | extracted | met |
+| phase_margin_n | at least 60 deg | 92.0 deg | ss_000C_1v62_rc_low | extracted | met |
+| phase_margin_cm | at least 60 deg | 64.4 deg | ss_000C_1v62_rc_low | extracted | met |
+| phase_margin_dm | at least 60 deg | 86.8 deg | ss_000C_1v62_rc_low | extracted | met |
+| cmrr_stretch | at least 90 dB | 83.9 dB | ff_085C_1v98 | extracted | missed (stretch) |
+| noise_stretch | at most 3 uVrms | 4.93 uVrms | ff_085C_1v98_rc_high | extracted | missed (stretch) |
+| function_typical | 31.04 to 32.96 V/V | 31.96 V/V | tt_027C_1v80 | extracted | met |
+| function | 31.04 to 32.96 V/V | 31.81 V/V | ss_000C_1v62_rc_low | extracted | met |
+| bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | extracted | met |
+| bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | extracted | met |
 | model_gain | -2 to 2 % | | | model | pending, not built |
 | logic_bench, logic_reset | 0 | | | logic | pending, not built |
 | flow_drc, flow_setup_*, flow_hold_* | 0, at least 0 ns | | | flow | pending, not built |
-| cm_step (project) | at most 3.2 mV | 19.1 mV | ss_000C_1v62 | schematic | missed |
-| ready_time (project) | at most 50 us | 45.3 us | ss_000C_1v62 | schematic | met |
-| ready_settled (project) | at most 0.5 % | 0.20 % | ss_000C_1v62 | schematic | met |
-| bias_at_release (project) | at most 1 % | 0.001 % | ss_000C_1v62 | schematic | met |
-| ramp_ready_valid (project) | at most 0.5 % | 0.11 % | ss_000C_1v62 | schematic | met |
-| ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | schematic | met |
+| cm_step (project) | at most 3.2 mV | 27.8 mV | ss_000C_1v62 | extracted | missed |
+| cm_recover (project) | at most 10 us | 14.5 us | ss_000C_1v62 | extracted | missed |
+| ready_time (project) | at most 50 us | 49.26 us | ss_000C_1v62 | extracted | met |
+| ready_settled (project) | at most 0.5 % | 0.47 % | ff_085C_1v98_rc_high | extracted | met |
+| reading_hold (project) | at least 0.5 us | 1.00 us | tt_027C_1v80 | extracted | met |
+| bias_at_release (project) | at most 1 % | 0.005 % | ff_085C_1v98_rc_high | extracted | met |
+| ramp_ready_valid (project) | at most 0.5 % | 0.86 % | ff_085C_1v98_rc_high | extracted | missed |
+| ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | extracted | met |
 | ok_unpowered (project) | at most 0.1 V | 0.009 V | ff_085C_1v98 | schematic | met |
+| full_scale_fit (project, 20 samples) | at most 1 % | 1.18 % | ss_000C_1v62_rc_low | extracted | missed in 1 of 100 samples |
+| core_gain (wb_core.toml) | 31.04 to 32.96 V/V | 31.82 V/V | ss_000C_1v62 | extracted | met |
 
-Every missed row and every part not built yet stands in signoff/pending with its reason. The design review and its cases are in doc/design_review.rst, and the design failures met on the way in doc/design_failures.rst.
+The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between 35 and 51 uV, its standard deviation between 318 and 399 uV, and the worst sample of all 100 is -956 uV (rows offset, offset_mean and offset_sigma, printed as stretch rows with no bound).
+
+The drawn core (layout/wb_core.py, picture in doc/wb_core_layout.png) measures 212.1 um by 321.4 um, an area of 68,160 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance. It passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under `signoff run signoff/wb_core.toml`.
+
+Every missed row and every part not built yet stands in signoff/pending with its reason. The design review and its cases are in doc/design_review.rst, the design failures met on the way in doc/design_failures.rst, and the runs at the crossings between corners in doc/crossings.rst.
 
 ## 3 Pins
 
