@@ -73,7 +73,7 @@ The table below gives every row of the specification and of the project's own co
 
 The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between 35 and 51 uV, its standard deviation between 318 and 399 uV, and the worst sample of all 100 is -956 uV (rows offset, offset_mean and offset_sigma, printed as stretch rows with no bound).
 
-The drawn core (layout/wb_core.py, picture in doc/wb_core_layout.png) measures 212.1 um by 321.4 um, an area of 68,160 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance. It passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under `signoff run signoff/wb_core.toml`.
+The drawn core (layout/wb_core.py; the picture doc/wb_core_layout.png is made from it by `$PYTHON_EXE layout/plot.py`) measures 212.1 um by 321.4 um, an area of 68,160 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance. It passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under `signoff run signoff/wb_core.toml`.
 
 Every missed row and every part not built yet stands in signoff/pending with its reason. The design review and its cases are in doc/design_review.rst, the design failures met on the way in doc/design_failures.rst, and the runs at the crossings between corners in doc/crossings.rst.
 
