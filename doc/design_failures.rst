@@ -194,8 +194,9 @@ are not part of the project.
      - A 20 mV common-mode step in 1 us moves OUT by 13 to 19 mV, against
        the project limit of 3.2 mV. This is still open after three
        attempts.
-     - At -10 mV and tt_027C_1v80 the peak (16.3 mV, 1 us after the edge)
-       is almost all a difference between A and B of up to 0.72 mV. Both
+     - With the compensation of note F16, at -10 mV and tt_027C_1v80, the
+       peak (16.3 mV, 1 us after the edge) is almost all a difference
+       between A and B of up to 0.72 mV. Both
        loops must charge about 26 pF on A and B (Cc 13 pF, the cascode-node
        capacitor 10 pF, and 2 pF from the OTA input gate to its bulk), but
        at full scale MPA carries 2.1 uA (28.9 uS) and MPB 3.7 uA (42.7 uS),
