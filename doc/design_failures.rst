@@ -320,6 +320,21 @@ copies of the project.
        reached 0.21 V took the folding sources out of saturation at every
        corner (noise 4.98 uVrms, common-mode margin 61.6 degrees). A real
        fix needs a lower Vsg in the OTA cascodes.
+   * - F23
+     - The incremental gain at an end of full scale falls by 1.18% against
+       mid-scale in one of 100 mismatch samples at ss_000C_1v62_rc_low
+       (project row full_scale_fit, at most 1%), and by 2.4% with nominal
+       devices at ff_085C_1v98 with 1.62 V and 2.2% at ss_000C_1v62 at
+       85 C. The bench prints the worse end only. This is still open.
+     - The failing sample has an offset of +0.46 mV, so its top end
+       reaches OUT = VREF + 0.33 V. The top of the OUT range is about VCP
+       plus the threshold of the copy cascode XMPA2C, and an operating-point
+       probe at ss_000C_1v62_rc_low put XMPA2C at the edge of saturation
+       there. At 1.62 V VCP is at its floor (note F22). Which end limits
+       at the hot crossings was not separated.
+     - No fix is in the design. A separate, higher cascode bias for the
+       core copies would lift the top of the range without taking headroom
+       from the OTA folding sources.
 
 6 Design targets not reached
 ============================
