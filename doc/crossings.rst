@@ -139,8 +139,8 @@ the phase margins, noise, wake time, READY time, gain and the reading at
 READY met their limits.
 
 Three results miss a row there. The end slope (row full_scale_fit, at most
-1%) reaches 2.4% and 2.2% when hot at 1.62 V, because the PMOS copies run
-short of headroom at the top of full scale. The common-mode step and its
+1%) reaches 2.4% and 2.2% when hot at 1.62 V, where the output range is
+at its edge (design failure note F23). The common-mode step and its
 recovery (rows cm_step and cm_recover) miss as they do at the signed-off
 corners (design failure notes F17 and F21). The supply current follows
 I_REF, which follows 1/R, and reaches 27.4 uA with low passives at
