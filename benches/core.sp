@@ -34,8 +34,18 @@ XRBP   AVDD SBP  0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 Icp    VCP  0    0.25u
 XDCP1  CP1  VCP  AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
-XDCP2  VCP  VCP  CP1  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
+XDCP2  VCPC VCP  CP1  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
+XRCP1  VCPC RCP1 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP2  RCP1 RCP2 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP3  RCP2 RCP3 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP4  RCP3 RCP4 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP5  RCP4 RCP5 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP6  RCP5 RCP6 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP7  RCP6 RCP7 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP8  RCP7 RCP8 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP9  RCP8 RCP9 0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP10 RCP9 VCP  0    sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 
 * The VCN feed of wb_bias carries 0.27 uA at typical, not a plain fraction
 * of I_REF, because its width leaves room for the degenerated OTA mirror.
@@ -46,7 +56,7 @@ XDCN2  CN1  VCN  0    0    sky130_fd_pr__nfet_01v8 W={bias_w_cnd} L={bias_l_cnd}
 + ad={bias_w_cnd*0.29} as={bias_w_cnd*0.29} pd={2*bias_w_cnd+0.58} ps={2*bias_w_cnd+0.58}
 
 * both loops closed
-Xdut AVDD 0 INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP GP GN GN wb_core
+Xdut AVDD 0 INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP GP GN GN wb_core
 Cload OUT 0 2p
 
 .control

@@ -14,6 +14,7 @@ mkdir -p "$out"
 crossings=(
   "ff_hot_low      ff_085C_1v98          --at vdd=1.62 --at vaon=1.62"
   "ss_hot          ss_000C_1v62          --at temp=85"
+  "ss_hot_rc_low   ss_000C_1v62_rc_low   --at temp=85"
   "tt_rc_low       tt_027C_1v80_rc_low"
   "tt_rc_high      tt_027C_1v80_rc_high"
   "ss_avdd_high    ss_000C_1v62          --at vdd=1.98"
@@ -22,6 +23,16 @@ crossings=(
 
 status=0
 : > "$out/summary.txt"
+
+# run one bench, log it and keep its figures in the summary
+run() {
+  local title=$1 log=$2 pattern=$3
+  shift 3
+  echo "== $title: $*" | tee -a "$out/summary.txt"
+  "$@" > "$log" 2>&1 || status=1
+  grep -E "$pattern" "$log" >> "$out/summary.txt" || status=1
+}
+
 for line in "${crossings[@]}"; do
   read -r label corner extra <<< "$line"
   for bench in "${benches[@]}"; do
@@ -38,12 +49,21 @@ for line in "${crossings[@]}"; do
 
     # nominal devices only; rows that need mismatch samples print their
     # figures but are not judged here
-    command="signoff sim $config $bench --corner $corner --samples 0 $settings --out $out/$label/$bench"
-    echo "== $label $bench: $command" | tee -a "$out/summary.txt"
-    if ! $command > "$out/$label.$bench.log" 2>&1; then
-      status=1
-    fi
-    grep -E "^(row|$bench )" "$out/$label.$bench.log" >> "$out/summary.txt" || status=1
+    run "$label $bench" "$out/$label.$bench.log" "^(row|$bench )" \
+      signoff sim $config $bench --corner $corner --samples 0 $settings --out $out/$label/$bench
   done
+done
+
+# The output range is tightest hot at 1.62 V, so the gain bench runs there
+# again with the mismatch samples of the gain rows.
+hot_low=(
+  "ff_hot_low      ff_085C_1v98          --at vdd=1.62 --at vaon=1.62"
+  "ss_hot          ss_000C_1v62          --at temp=85"
+  "ss_hot_rc_low   ss_000C_1v62_rc_low   --at temp=85"
+)
+for line in "${hot_low[@]}"; do
+  read -r label corner extra <<< "$line"
+  run "$label gain, samples" "$out/$label.gain_samples.log" "^row" \
+    signoff sim $config gain --corner $corner $extra --out $out/$label/gain_samples
 done
 exit $status

@@ -26,14 +26,14 @@ Rref   vref_s VREF   1k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-Xbias  AVDDB 0 VREF EN VBN VCN VBP VCP BIAS_OK wb_bias
+Xbias  AVDDB 0 VREF EN VBN VCN VBP VCP VCPC BIAS_OK wb_bias
 
 * core as the load on every line, bridge at 0.9 V
 Vinp   inp_s  0      0.905
 Vinn   inn_s  0      0.895
 Rinp   inp_s  INP    2.5k
 Rinn   inn_s  INN    2.5k
-Xcore  AVDD 0 INP INN OUT VREF EN VBN VCN VBP VCP GP GP GN GN wb_core
+Xcore  AVDD 0 INP INN OUT VREF EN VBN VCN VBP VCP VCPC GP GP GN GN wb_core
 Cadc   OUT    0      2p
 
 .control

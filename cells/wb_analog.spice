@@ -11,8 +11,8 @@ Xshift_clamp DVDD AVDD AVSS CLAMP_D   CLAMP     wb_lvlshift
 Xshift_ok    DVDD AVDD AVSS BIAS_OK   BIAS_OK_D wb_lvlshift_ok
 
 * bias and core
-Xbias  AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP BIAS_OK                wb_bias
-Xcore  AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP GP GN GN wb_core
+Xbias  AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP VCPC BIAS_OK           wb_bias
+Xcore  AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP GP GN GN wb_core
 
 * output clamp
 Xclamp AVDD AVSS CLAMP OUT VREF wb_clamp
@@ -21,10 +21,11 @@ Xclamp AVDD AVSS CLAMP OUT VREF wb_clamp
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 * Nets between the cells. Wiring inside wb_core comes from its extraction.
-Cwire_out OUT  AVSS 100f
-Cwire_vbn VBN  AVSS 100f
-Cwire_vcn VCN  AVSS 100f
-Cwire_vbp VBP  AVSS 100f
-Cwire_vcp VCP  AVSS 100f
+Cwire_out  OUT  AVSS 100f
+Cwire_vbn  VBN  AVSS 100f
+Cwire_vcn  VCN  AVSS 100f
+Cwire_vbp  VBP  AVSS 100f
+Cwire_vcp  VCP  AVSS 100f
+Cwire_vcpc VCPC AVSS 100f
 
 .ends wb_analog

@@ -2,7 +2,7 @@
 * wb_bias.spice    beta-multiplier reference and bias lines
 * ============================================================================
 
-.subckt wb_bias AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP BIAS_OK
+.subckt wb_bias AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP VCPC BIAS_OK
 
 * ----------------------------------------------------------------------------
 * Enable complement
@@ -117,8 +117,21 @@ XCBP   BBP     VBN     AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_bst} L={bias_
 * diode stack, puts the VBP unit drain near AVDD - 0.3 V
 XDCP1  CP1     VCP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
-XDCP2  VCP     VCP     CP1  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
+XDCP2  VCPC    VCP     CP1  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
+* Core cascode line, VCP plus the feed current through ten 50 kOhm units
+* (about 0.13 V). It gives the copy cascodes at OUT headroom at the top of
+* full scale at 1.62 V. The OTA cascodes stay on VCP.
+XRCP1  VCPC    RCP1    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP2  RCP1    RCP2    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP3  RCP2    RCP3    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP4  RCP3    RCP4    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP5  RCP4    RCP5    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP6  RCP5    RCP6    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP7  RCP6    RCP7    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP8  RCP7    RCP8    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP9  RCP8    RCP9    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP10 RCP9    VCP     AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 * feed, I_REF / 2
 XKCP   VCP     N       AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_cps} L={bias_l_cps}
 + ad={bias_w_cps*0.29} as={bias_w_cps*0.29} pd={2*bias_w_cps+0.58} ps={2*bias_w_cps+0.58}
@@ -269,5 +282,6 @@ Cwire_vbn  VBN  AVSS 100f
 Cwire_vcn  VCN  AVSS 100f
 Cwire_vbp  VBP  AVSS 100f
 Cwire_vcp  VCP  AVSS 100f
+Cwire_vcpc VCPC AVSS 100f
 
 .ends wb_bias

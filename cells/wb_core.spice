@@ -2,7 +2,7 @@
 * wb_core.spice    buffer loops, gain resistors and output stage
 * ============================================================================
 
-.subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP_O GP_G
+.subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP_O GP_G
 + GN_O GN_G
 
 * ----------------------------------------------------------------------------
@@ -81,14 +81,14 @@ XMPB   XB   GN_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
 + ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
 XMPB2  XB2  GN_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
 + ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
-* one VCP cascode each, so every copy sees the drain voltage of its main device
-XMPAC  A    VCP  XA   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
+* one VCPC cascode each, so every copy sees the drain voltage of its main device
+XMPAC  A    VCPC XA   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
-XMPA2C OUT  VCP  XA2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
+XMPA2C OUT  VCPC XA2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
-XMPBC  B    VCP  XB   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
+XMPBC  B    VCPC XB   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
-XMPB2C ND   VCP  XB2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
+XMPB2C ND   VCPC XB2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
 
 * ----------------------------------------------------------------------------

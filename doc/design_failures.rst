@@ -229,7 +229,9 @@ Two corners pair each transistor extreme with the other passive extreme
 (ss_000C_1v62_rc_low and ff_085C_1v98_rc_high). The notes below come from
 ``signoff sim`` runs of single benches at those corners on the schematic.
 The Rg trade of F20 and the two crossed compensations were run in scratch
-copies of the project.
+copies of the project. Notes F23 and F24 were run on the extracted core,
+with an operating-point probe added to the gain bench in a plain ngspice
+run of the deck that ``signoff sim`` wrote.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +305,13 @@ copies of the project.
      - With the same counts, the direct capacitor of the same size gave
        0.09% in the ramp at ff_085C_1v98_rc_high and 14.0 to 18.3 mV for
        the step, but 0.80% at READY there and 0.64% at ss_000C_1v62. Half
-       of each gave 0.54% at READY and 0.51% in the ramp. No mix meets both
-       rows, so the rows stay in signoff/pending with their figures.
+       of each gave 0.54% at READY and 0.51% in the ramp. With the core
+       cascode line of F24, five and six of the twelve units made direct met
+       both rows on the schematic (0.42% at READY and 0.49% in the ramp,
+       and 0.45% and 0.44%), but with the plates moved in the extracted
+       netlist they gave 0.59% and 0.53%, and 0.63% and 0.46%. No mix meets
+       both rows on the extracted core in these three attempts, so the rows
+       stay in signoff/pending with their figures.
    * - F22
      - VCP sits at 0.092 V at ss_000C_1v62_rc_low, so its NMOS feed works
        at the edge of saturation. This is still open.
@@ -321,20 +328,41 @@ copies of the project.
        corner (noise 4.98 uVrms, common-mode margin 61.6 degrees). A real
        fix needs a lower Vsg in the OTA cascodes.
    * - F23
-     - The incremental gain at an end of full scale falls by 1.18% against
+     - The incremental gain at an end of full scale fell by 1.18% against
        mid-scale in one of 100 mismatch samples at ss_000C_1v62_rc_low
        (project row full_scale_fit, at most 1%), and by 2.4% with nominal
        devices at ff_085C_1v98 with 1.62 V and 2.2% at ss_000C_1v62 at
-       85 C. The bench prints the worse end only. This is still open.
-     - The failing sample has an offset of +0.46 mV, so its top end
-       reaches OUT = VREF + 0.33 V. The top of the OUT range is about VCP
-       plus the threshold of the copy cascode XMPA2C, and an operating-point
-       probe at ss_000C_1v62_rc_low put XMPA2C at the edge of saturation
-       there. At 1.62 V VCP is at its floor (note F22). Which end limits
-       at the hot crossings was not separated.
-     - No fix is in the design. A separate, higher cascode bias for the
-       core copies would lift the top of the range without taking headroom
-       from the OTA folding sources.
+       85 C.
+     - The top end limits. An operating-point probe of the gain bench at
+       ff_085C_1v98 with 1.62 V put the copy cascode XMPA2C at 39 mV of
+       source-drain voltage at +10.5 mV, while the copy MPA2 above it still
+       had 0.35 V. The top of the OUT range is about VCP plus the threshold
+       of XMPA2C, and VCP is at its floor (note F22).
+     - The four core cascodes take a line of their own, VCPC, which sits
+       ten 50 kOhm units above VCP on the VCP feed current (note F24). The
+       worst sample of full_scale_fit is 0.28%, and the nominal end slope
+       is 0.84% at ff_085C_1v98 with 1.62 V and 0.43% at ss_000C_1v62 at
+       85 C.
+   * - F24
+     - The first cuts of VCPC cost phase margin or settling. With sixteen
+       units (0.2 V) the common-mode margin at ss_000C_1v62_rc_low fell to
+       58.8 degrees. With twelve it was 61.8 degrees, and the reading at
+       READY at ff_085C_1v98_rc_high was 0.65% (0.54% with the string
+       shorted while BOOST is high). With only the copy cascodes on VCPC
+       the gain fell to 30.1 V/V (3 sigma) at ss_000C_1v62. A 5 pF bypass
+       on VCPC took the wake time at ff_085C_1v98_rc_high to 62 us.
+     - A higher VCPC takes the headroom from the main devices, which are
+       in moderate inversion, and the common-mode loop loses phase as they
+       approach the edge of saturation. A copy on a different cascode line
+       from its main device sees a different drain voltage, and the copy
+       ratio then moves the gain. VCPC is charged through the string, so
+       any capacitance on it delays the settling of the copies after the
+       clamp is released.
+     - Ten units (about 0.13 V, proportional to n UT ln 4 and to a ratio
+       of res_high_po units, so it does not follow the resistor corner) on
+       all four core cascodes, with no bypass. The common-mode margin is
+       62.8 degrees at ss_000C_1v62_rc_low, the reading at READY 0.43% at
+       ff_085C_1v98_rc_high and the wake time 48.5 us at ss_000C_1v62.
 
 6 Design targets not reached
 ============================

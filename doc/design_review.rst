@@ -221,3 +221,66 @@ are listed in the following table.
        clamp engages one clock after READY falls.
      - ``make typ``; cmstep bench (cm_step, cm_recover); channel bench
        (project row reading_hold)
+
+4 Review of the core cascode line
+=================================
+
+The four core cascodes moved from VCP to a line of their own, VCPC, which
+sits ten res_high_po units above VCP on the VCP feed current (design
+failure notes F23 and F24). A review that had no part in the change worked
+the saturation margins of every device in the output path at the corners
+and crossings, the settling of VCPC at wake-up after a long and a short off
+time, power-down, start-up with the AVDD ramp, and stability, with
+operating-point probes added to plain ngspice runs of the decks that
+``signoff sim`` wrote. Each finding is listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - Gain bench with 20 mismatch samples hot at 1.62 V. The end slope
+       (project row full_scale_fit, at most 1%) reached 1.71% at
+       ff_085C_1v98 with 1.62 V and 1.34% at tt at 85 C and 1.62 V, and
+       0.99% at ss_000C_1v62 at 85 C. At +12 mV the copy cascode XMPA2C was
+       still 25 to 50 mV short of saturation there, because the VCPC shift
+       is only 127 to 141 mV at 85 C.
+     - medium
+     - Not fixed. A larger shift takes the common-mode margin at
+       ss_000C_1v62_rc_low below 60 degrees and slows the reading at READY
+       at ff_085C_1v98_rc_high (note F24). Listed in signoff/pending.
+     - ``make crossings`` (gain bench with samples at the hot 1.62 V
+       crossings)
+   * - W2
+     - Gain bench with 20 samples at ss_000C_1v62_rc_low at 85 C. The gain
+       (3 sigma) was 30.83 V/V against the limit of 31.04 V/V, and the end
+       slope 2.16%. The mid-scale slope with nominal devices was 31.12 V/V
+       with the change and 31.13 V/V without it, so the change is not the
+       cause. At mid-scale the OTA output NMOS cascode (gate VCN, drain
+       GP_O) sat 56 mV inside triode there, which cuts the loop gain.
+     - serious
+     - Not fixed. The crossing was in no list of corners or crossings, and
+       it was added to ``make crossings``. Listed in signoff/pending.
+     - ``make crossings`` (crossing ss hot low passives)
+   * - W3
+     - The core area, the absence of VCPC in the documents and note F23,
+       which still said that no fix was in the design.
+     - low
+     - The documents were brought up to date.
+     - doc/datasheet.rst, README.md, doc/design_failures.rst
+
+Cases worked that found no fault: the main devices and copies keep at least
+63 mV of saturation margin (71 mV at ss_000C_1v62, where it was 150 mV),
+the other cascodes at least 284 mV, and the shift lies between 104 mV at
+0 C and 141 mV at 85 C whatever the resistor corner. VCPC settles to 1% of
+its swing 16.8 us after BIAS_OK at ss_000C_1v62 and 6.5 us after it at
+ff_085C_1v98_rc_high, well before the clamp is released, and it reaches
+AVDD within 0.1 mV in power-down. Power-down current (3.07 nA), supply
+current (23.32 uA), bias start-up from a steady and a ramped AVDD, the
+common-mode margin (62.8 degrees at ss_000C_1v62_rc_low) and the CMRR
+(83.4 dB worst of 20 samples) were unchanged or met.

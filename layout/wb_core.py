@@ -17,7 +17,7 @@ from devices import (BOUNDARY, HEAD, MET1, MET2, MET3, MET4, NPC, PSDM, RING, RP
 
 ROOT = Path(__file__).resolve().parent.parent
 
-PORTS = ["AVDD", "AVSS", "INP", "INN", "OUT", "VREF", "BIAS_EN", "VBN", "VCN", "VBP", "VCP",
+PORTS = ["AVDD", "AVSS", "INP", "INN", "OUT", "VREF", "BIAS_EN", "VBN", "VCN", "VBP", "VCP", "VCPC",
          "GP_O", "GP_G", "GN_O", "GN_G"]
 RAILS = {"n": "AVSS", "p": "AVDD", "r": "AVSS"}
 PLATES = ["A", "B", "RZP", "RZN", "CMP_P", "CMP_N"]
@@ -137,10 +137,10 @@ def placement(s):
               mos(["XA2", "AVDD", "XA"], "GP_G", w_mp, l_mp),
               edge_mp,
               dummy("p", w_mpc, l_mpc),
-              mos(["A", "XA", "A"], "VCP", w_mpc, l_mpc),
-              mos(["B", "XB", "B"], "VCP", w_mpc, l_mpc),
-              mos(["OUT", "XA2", "OUT"], "VCP", w_mpc, l_mpc),
-              mos(["ND", "XB2", "ND"], "VCP", w_mpc, l_mpc),
+              mos(["A", "XA", "A"], "VCPC", w_mpc, l_mpc),
+              mos(["B", "XB", "B"], "VCPC", w_mpc, l_mpc),
+              mos(["OUT", "XA2", "OUT"], "VCPC", w_mpc, l_mpc),
+              mos(["ND", "XB2", "ND"], "VCPC", w_mpc, l_mpc),
               mos(["P.DN", "P.FN"], "VCP", w_pc, l_pc),
               mos(["N.DN", "N.FN"], "VCP", w_pc, l_pc),
               mos(["GP_O", "CMP_P"], "VCP", w_pc, l_pc),

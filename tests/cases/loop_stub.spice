@@ -10,15 +10,16 @@
 .param gm1_p = 100u  r1_p = 1meg  c1_p = 16p  gm2_p = 1m    ro_p = 30k  co_p = 1.6p  rin_p = 15k
 .param gm1_n = 100u  r1_n = 1meg  c1_n = 16p  gm2_n = 0.2m  ro_n = 40k  co_n = 0.3p  rin_n = 60k
 
-.subckt wb_bias AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP BIAS_OK
+.subckt wb_bias AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP VCPC BIAS_OK
 Vbn VBN     AVSS 0.6
 Vcn VCN     AVSS 0.8
 Vbp VBP     AVSS 1.1
 Vcp VCP     AVSS 0.5
+Vcpc VCPC   AVSS 0.6
 Vok BIAS_OK AVSS 1.8
 .ends wb_bias
 
-.subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP GP_O GP_G
+.subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP_O GP_G
 + GN_O GN_G
 Rout OUT VREF 1k
 
