@@ -98,26 +98,41 @@ while cfg <= 4
         let mag = abs(t)
         let phase = cph(t) * 180 / pi
 
-        * A failed measure keeps its old value and ngspice carries on, so
-        * each result is cleared first and a missing crossing stops the run.
-        let f_unity = 0
-        meas ac f_unity when mag=1 fall=1
-        if f_unity = 0
+        * Every unity crossing counts, because a resonance above the first
+        * one can lift the gain back over 1. The first crossing keeps the
+        * sign of the lag, so a loop of the wrong sign reads below zero;
+        * later ones are judged by their distance to the nearest -180 + k 360.
+        let crossings = 0
+        let pm = 1000
+        let count = length(mag)
+        let k = 1
+        while k < count
+          let below = mag[k - 1] - 1
+          let above = mag[k] - 1
+          if below * above <= 0
+            if below ne 0
+              let share = below / (below - above)
+              let phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
+              let wrapped = phase_unity - 360 * floor((phase_unity + 180) / 360)
+              if crossings = 0
+                let pm_here = 180 + wrapped
+                if wrapped > 0
+                  let pm_here = wrapped - 180
+                end
+              else
+                let pm_here = 180 - abs(wrapped)
+              end
+              if pm_here < pm
+                let pm = pm_here
+              end
+              let crossings = crossings + 1
+            end
+          end
+          let k = k + 1
+        end
+        if crossings = 0
           echo "error: no unity-gain crossing"
           quit 1
-        end
-        let phase_unity = 1000
-        meas ac phase_unity find phase at=f_unity
-        if phase_unity = 1000
-          echo "error: no phase at the unity-gain crossing"
-          quit 1
-        end
-
-        * phase lag at the crossing, taken modulo one turn
-        let wrapped = phase_unity - 360 * floor((phase_unity + 180) / 360)
-        let pm = 180 + wrapped
-        if wrapped > 0
-          let pm = wrapped - 180
         end
         if pm < worst
           let worst = pm

@@ -47,7 +47,11 @@ def ratios(side, **params):
     gm1, r1, c1, gm2, ro, co, rin = (values[f"{part}_{side}"] for part in PARTS)
 
     def forward(w):
-        return gm1 * r1 * gm2 / (1 + 1j * w * r1 * c1)
+        main = gm1 * r1 * gm2 / (1 + 1j * w * r1 * c1)
+        if side != "p":
+            return main
+        tank = 1 / (1 / values["rt_p"] + 1j * w * values["ct_p"] + 1 / (1j * w * values["lt_p"]))
+        return main + values["gmb_p"] * values["gmt_p"] * tank
 
     def output(w):
         return ro / (1 + 1j * w * ro * co)
@@ -74,6 +78,25 @@ def margin(side, **params):
     value = ratio(crossing(ratio))
     lag = -math.degrees(math.atan2(value.imag, value.real)) % 360
     return 180 - lag
+
+
+def crossings_margins(side, **params):
+    """Margin at every unity crossing, from a fine sweep with unwrapped phase."""
+    ratio = ratios(side, **params)["t"]
+    points = [10 ** (exponent / 400) for exponent in range(-1200, 3201)]
+    values = [ratio(2 * math.pi * f) for f in points]
+    phase, last = [], 0.0
+    for value in values:
+        angle = math.degrees(math.atan2(value.imag, value.real))
+        angle += 360 * round((last - angle) / 360)
+        phase.append(angle)
+        last = angle
+    margins = []
+    for k in range(1, len(values)):
+        if (abs(values[k - 1]) - 1) * (abs(values[k]) - 1) < 0:
+            wrapped = phase[k] - 360 * math.floor((phase[k] + 180) / 360)
+            margins.append(180 + wrapped if not margins else 180 - abs(wrapped))
+    return margins
 
 
 SWAPPED = {f"{part}_{side}": raw_params()[f"{part}_{other}"]
@@ -125,6 +148,25 @@ def test_worst_in_the_other_order(tmp_path):
     assert swapped["pm_n_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
     assert swapped["pm_cm_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
     assert swapped["pm_dm_deg"] == pytest.approx(margin("n", **SWAPPED), abs=1)
+
+
+# ----------------------------------------------------------------------------
+# Gain back over 1 above the first crossing
+# ----------------------------------------------------------------------------
+RESONANT = {"gm1_p": "10u", "gmb_p": "0.2m"}
+
+
+def test_resonant_stub_has_a_worse_later_crossing():
+    margins = crossings_margins("p", **RESONANT)
+    assert len(margins) == 3
+    assert margins[0] > 80
+    assert 40 < margins[2] < 50
+
+
+def test_worst_of_every_crossing(tmp_path):
+    resonant = run_bench(tmp_path, **RESONANT)
+    assert resonant["pm_p_deg"] == pytest.approx(min(crossings_margins("p", **RESONANT)), abs=2)
+    assert resonant["pm_cm_deg"] == pytest.approx(min(crossings_margins("p", **RESONANT)), abs=2)
 
 
 # ----------------------------------------------------------------------------

@@ -10,6 +10,11 @@
 .param gm1_p = 100u  r1_p = 1meg  c1_p = 16p  gm2_p = 1m    ro_p = 30k  co_p = 1.6p  rin_p = 15k
 .param gm1_n = 100u  r1_n = 1meg  c1_n = 16p  gm2_n = 0.2m  ro_n = 40k  co_n = 0.3p  rin_n = 60k
 
+* Resonant side path of the P loop, off unless gmb_p is set. The tank is
+* tuned to 10 MHz with a Q of 2, so it can lift the loop gain back over 1
+* above the first crossing.
+.param gmb_p = 0     gmt_p = 1m  rt_p = 3183  lt_p = 25.33u  ct_p = 10p
+
 .subckt wb_bias AVDD AVSS VREF BIAS_EN VBN VCN VBP VCP VCPC BIAS_OK
 Vbn VBN     AVSS 0.6
 Vcn VCN     AVSS 0.8
@@ -31,6 +36,11 @@ G2p  GP_O AVSS  mid_p AVSS {gm2_p}
 Rop  GP_O AVSS  {ro_p}
 Cop  GP_O AVSS  {co_p}
 Rinp GP_G AVSS  {rin_p}
+Gb1p AVSS tank_p GP_G AVSS {gmb_p}
+Rtp  tank_p AVSS {rt_p}
+Ltp  tank_p AVSS {lt_p}
+Ctp  tank_p AVSS {ct_p}
+Gb2p GP_O AVSS  tank_p AVSS {gmt_p}
 
 * N loop
 G1n  AVSS mid_n GN_G  AVSS {gm1_n}
