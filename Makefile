@@ -10,8 +10,10 @@ TABLES  := build/tables/nfet_01v8.csv build/tables/pfet_01v8.csv
 SIZES   := build/sizes/wb_sizes.spice
 COSIM   := build/rtl/wb_seq.vvp
 GDS     := build/gds/wb_core.gds
+MODEL   := build/model/wb_channel.osdi
+MODELFIT = build/signoff/wickbridge.sim.model/spec/model/$(CORNER)/fit.json
 
-.PHONY: all tables netlist rtl typ crossings layout model flow test check clean
+.PHONY: all tables netlist rtl logic typ crossings plots datasheet layout flow model test check clean
 
 all: netlist rtl
 
@@ -42,6 +44,13 @@ $(COSIM): rtl/wb_seq.sv rtl/wb_seq_cosim.sv
 	iverilog -g2012 -s wb_seq_cosim -o $@ rtl/wb_seq_cosim.sv rtl/wb_seq.sv
 
 # ----------------------------------------------------------------------------
+# Sequencer bench and reset test
+# ----------------------------------------------------------------------------
+
+logic:
+	SIGNOFF_DIR=build/logic bash benches/logic.sh
+
+# ----------------------------------------------------------------------------
 # Channel at typical
 # ----------------------------------------------------------------------------
 
@@ -66,12 +75,54 @@ crossings: netlist rtl
 	bash benches/crossings.sh
 
 # ----------------------------------------------------------------------------
-# Parts not built yet
+# Typical curves of the datasheet, run outside CI
 # ----------------------------------------------------------------------------
-# These stop with an error so that nothing reads a missing part as a pass.
+# Each bench runs at typical and at the worst corner of its row, one
+# simulation at a time. plot.py reads the runs and writes doc/*.png.
 
-model flow:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+PLOTS       := build/plots
+PLOT_CONFIG := doc/plots/plots.toml
+
+plots: netlist rtl $(GDS)
+	$(SIGNOFF) sim $(PLOT_CONFIG) noise_density -j 1 --out $(PLOTS)/noise_density \
+	  --corner tt_027C_1v80,ff_085C_1v98_rc_high
+	$(SIGNOFF) sim $(PLOT_CONFIG) wakeup -j 1 --out $(PLOTS)/wakeup \
+	  --corner tt_027C_1v80,ss_000C_1v62
+	$(SIGNOFF) sim $(PLOT_CONFIG) loop_gain -j 1 --out $(PLOTS)/loop_gain \
+	  --corner tt_027C_1v80,ss_000C_1v62_rc_low
+	$(SIGNOFF) sim $(PLOT_CONFIG) cmrr_sweep -j 1 --out $(PLOTS)/cmrr_sweep \
+	  --corner tt_027C_1v80,ff_085C_1v98 --samples 3
+	$(PYTHON) doc/plots/plot.py --runs $(PLOTS) --out doc
+
+# ----------------------------------------------------------------------------
+# Datasheet tables, from the sign-off runs left in build/signoff
+# ----------------------------------------------------------------------------
+
+datasheet:
+	@test -n "$(RUN)" || { echo "make datasheet: name the sign-off run, RUN=\"...\""; exit 1; }
+	$(PYTHON) doc/datasheet_tables.py --name "$(RUN)"
+
+# ----------------------------------------------------------------------------
+# Sequencer through OpenROAD
+# ----------------------------------------------------------------------------
+
+flow:
+	bash flow/flow.sh build/flow
+
+# ----------------------------------------------------------------------------
+# Verilog-A model
+# ----------------------------------------------------------------------------
+# The model bench compiles its own copy at each corner; this one serves the
+# long records, which run from the parameters fitted at CORNER.
+
+$(MODEL): model/wb_channel.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+model: netlist rtl $(GDS) $(MODEL)
+	$(SIGNOFF) sim $(CONFIG) model --corner $(CORNER)
+	$(PYTHON) model/records.py --fit $(MODELFIT) --osdi $(MODEL) --out build/model
+	$(PYTHON) model/plot.py --records build/model --fit $(MODELFIT) --out doc/model_transfer.png
 
 # ----------------------------------------------------------------------------
 # Tests and sign-off

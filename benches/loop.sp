@@ -100,8 +100,9 @@ while cfg <= 4
 
         * Every unity crossing counts, because a resonance above the first
         * one can lift the gain back over 1. The first crossing keeps the
-        * sign of the lag, so a loop of the wrong sign reads below zero;
-        * later ones are judged by their distance to the nearest -180 + k 360.
+        * sign of the lag, so a loop of the wrong sign reads below zero.
+        * Later ones are judged by their distance to the nearest odd multiple
+        * of 180 degrees.
         let crossings = 0
         let pm = 1000
         let count = length(mag)

@@ -1,0 +1,433 @@
+.. ============================================================================
+.. datasheet.rst    wickbridge bridge front end datasheet
+.. ============================================================================
+
+=====================
+wickbridge datasheet
+=====================
+
+1 Description
+=============
+
+wickbridge is a microwatt front end for a resistive pressure or strain
+bridge, built as a hard macro on SKY130 with 1.8 V devices only. It
+amplifies the bridge difference by a fixed gain of 32, so a full scale of
+±10 mV in gives ±0.32 V out around the 0.9 V reference (VREF). It draws at
+most 24 uA from AVDD in operation and less than 200 nA with EN low, and
+OUT is valid within 50 us of EN rising. A sensor hub wakes the channel,
+takes one reading at READY and powers it down again.
+
+The amplifier works in current mode. Two buffer loops copy the bridge
+difference across a gain resistor Rg. PMOS copies of the two loop currents
+are subtracted by an NMOS mirror, and the difference flows through a second
+resistor Ro to VREF. The gain is 2Ro/Rg, a ratio of res_high_po units, and
+the common-mode rejection rests on the matching of the two loops rather
+than on resistor matching. A small sequencer on the always-on supply DVDD
+releases the bias, holds the output clamp while the loops settle and then
+raises READY.
+
+1.1 Block diagram
+-----------------
+
+The signal path and the blocks are shown below.
+
+.. code-block:: text
+
+    INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ──────────────► OUT ── Ro ── VREF
+     A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                                 │
+              └────────┘  Cc │ node A          │                                 ├── wb_clamp ── VREF
+                        ◄────┤   Rg (4 units)  │                                 └── 2 pF ADC
+    INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM sinks I_B − i from OUT
+     B ───►(+)│ wb_ota ├────►│ MPB + cascode   │
+              └────────┘     └─────────────────┘   cascoded sinks I_B on A and B
+
+    wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
+
+The cells of the macro are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Cell
+     - Contents
+   * - wb_ota
+     - folded-cascode OTA with an NMOS input pair in weak inversion
+   * - wb_core
+     - both OTAs, main devices, copies, sinks, mirror, Rg, Ro and the
+       compensation of each loop (a cross-coupled Miller capacitor with a
+       nulling resistor, and a capacitor to the OTA cascode source)
+   * - wb_bias
+     - beta-multiplier reference, start-up, power-down switches, bias and
+       cascode lines, BIAS_OK
+   * - wb_lvlshift
+     - DVDD to AVDD shifter for BIAS_EN and CLAMP
+   * - wb_lvlshift_ok
+     - AVDD to DVDD shifter for BIAS_OK, which reads low with AVDD at 0 V
+   * - wb_clamp
+     - transmission gate from OUT to VREF
+   * - wb_analog
+     - analog level above these cells
+   * - wb_channel
+     - top level, wb_analog and the sequencer
+   * - wb_seq
+     - wake-up sequencer (section 6)
+
+2 Pins
+======
+
+The pins of the macro are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 56
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - AVDD, AVSS
+     - supply
+     - 1.62 to 1.98 V
+     - analog supply and ground
+   * - DVDD
+     - supply
+     - 1.62 to 1.98 V
+     - always-on supply of the sequencer and the shifter inputs
+   * - INP, INN
+     - input
+     - analog
+     - bridge outputs, 0.9 V common mode, ±10 mV full scale
+   * - VREF
+     - input
+     - analog
+     - 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA
+       while clamped
+   * - OUT
+     - output
+     - analog
+     - VREF ± 0.32 V at full scale into 2 pF
+   * - EN
+     - input
+     - DVDD
+     - wakes the channel, asynchronous to CLK
+   * - CLK
+     - input
+     - DVDD
+     - 1 MHz clock of the sequencer
+   * - RST_N
+     - input
+     - DVDD
+     - always-on reset, active low
+   * - READY
+     - output
+     - DVDD
+     - OUT is valid. The clamp engages one clock after READY falls, so OUT
+       may still be sampled on that edge.
+
+3 Electrical characteristics
+============================
+
+Every row of the specification, of the project's own configuration and of
+the drawn core's configuration is given in the following table. A row must
+hold at each of the five corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98,
+ss_000C_1v62_rc_low and ff_085C_1v98_rc_high unless it names its own, and
+the table gives the worst of those corners with the range over corners and
+samples. Rows with samples hold over 20 mismatch samples with fixed seeds
+at each corner. In the Source column, extracted layout means that the bench
+simulated the capacitance-only extraction of the drawn wb_core, with
+wb_bias, the shifters and the clamp from their schematics and estimated
+wire loads. Stretch rows are printed and gate nothing, and the offset rows
+carry no limit because the offset is left untrimmed. The table is written
+by doc/datasheet_tables.py from the sign-off run that its first line names.
+
+.. include:: generated/characteristics.rst
+
+3.1 Model
+---------
+
+The Verilog-A model (model/wb_channel.va) carries the gain, offset and DC
+transfer curve of the channel with its output limits, a first pole and a
+complex pole pair with two zeros, the output resistance and capacitance,
+and white and 1/f input noise. The model bench runs the transistors at each
+corner, fits the parameters and then runs the model through OSDI against
+the same source impedances and load, so every figure below comes from the
+model and was fitted in the same run. The fitted parameters are given in
+the following table.
+
+.. include:: generated/model.rst
+
+The model follows the transistors within 0.02% of full scale inside
+±10 mV. Between 20 and 30 mV, where the transistors leave the linear range,
+it is 10 to 40 mV off, so it is not meant for readings beyond full scale.
+The noise is that of nominal devices, and the offset of the table is the
+systematic one. The mismatch offset is given by the offset rows above.
+
+3.2 Records from the model
+--------------------------
+
+Records too long for the sign-off run are made with the model. ``make
+model`` runs the model bench at tt_027C_1v80, then runs the fitted model
+alone over a slow ramp of the input and over a long noise record, and
+writes build/model/figures.txt. The figures of the ``make model`` run of
+2026-12-25 are given in the following table. Every one of them comes from
+the model, with the parameters fitted at tt_027C_1v80 on the extracted
+core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 20 30
+
+   * - Figure
+     - Value
+     - Condition
+   * - integral nonlinearity, end-point line
+     - 0.0070%
+     - ±10 mV, of the 0.64 V span
+   * - integral nonlinearity, best-fit line
+     - 0.0046%
+     - ±10 mV, of the 0.64 V span
+   * - integral nonlinearity, end-point line
+     - 0.029%
+     - ±12 mV, of the 0.64 V span
+   * - input-referred noise
+     - 2.19 uVrms
+     - 0.1 Hz to 10 Hz, 5 kOhm bridge arms
+   * - input-referred noise
+     - 4.24 uVrms
+     - 1 Hz to 1 kHz, 5 kOhm bridge arms
+
+4 Typical curves
+================
+
+Each curve below is made by ``make plots``. It runs one plot bench of
+doc/plots/plots.toml with ``signoff sim`` at typical and at the worst
+corner of the row, on the extracted wb_core, and doc/plots/plot.py draws the
+figure from the vectors that the deck writes. Every plot bench prints the
+figure of its row again and holds it to the same limit as a stretch row.
+These figures agree with the sign-off benches at the same corner. The curves
+below are from the ``make plots`` run of 2026-12-25.
+
+.. figure:: typical_noise.png
+   :width: 100%
+
+   Figure 1. Input-referred noise density, noise_density bench at
+   tt_027C_1v80 and ff_085C_1v98_rc_high.
+
+Flicker noise dominates up to about 1 kHz, above which the density
+flattens at 80 to 100 nV/√Hz. The legend gives the 1 Hz to 1 kHz total of
+each corner.
+
+.. figure:: typical_wakeup.png
+   :width: 100%
+
+   Figure 2. Wake-up by EN with +10 mV on the bridge after a long off time,
+   wakeup bench at tt_027C_1v80 and ss_000C_1v62.
+
+The lower panel gives OUT − VREF from its final value, and the shaded band
+is 0.5% of the final step, which OUT enters 39.2 us after EN at
+tt_027C_1v80 and 48.5 us after EN at ss_000C_1v62.
+
+.. figure:: typical_loop_gain.png
+   :width: 100%
+
+   Figure 3. Loop gain T of the two buffer loops broken together, loop_gain
+   bench at tt_027C_1v80 and ss_000C_1v62_rc_low.
+
+Each panel shows the input and side with the lowest margin of -5, 0 and
++5 mV, and the bar at the unity-gain frequency marks the phase margin
+(72.0 and 62.8 degrees in common mode, 89.6 and 87.0 degrees in
+differential mode). The differential loop gain has a second bump near
+600 kHz, where its phase is close to a whole turn. Such a bump can lift the
+loop gain back over 0 dB in some cases, so the loop bench takes the margin
+at every unity-gain crossing, not only at the first.
+
+.. figure:: typical_cmrr.png
+   :width: 100%
+
+   Figure 4. CMRR against frequency, cmrr_sweep bench at tt_027C_1v80 and
+   ff_085C_1v98, nominal devices and mismatch samples 1 to 3.
+
+With nominal devices the CMRR at 50 Hz is 124 dB, and it falls at 20 dB a
+decade. The mismatch samples are flat up to a few hundred hertz, at 84 to
+97 dB at tt_027C_1v80 and 83 to 106 dB at ff_085C_1v98, so mismatch sets the
+figure at 50 Hz.
+
+.. figure:: model_transfer.png
+   :width: 100%
+
+   Figure 5. DC transfer of the Verilog-A model fitted at tt_027C_1v80 and
+   its deviation from a straight line, with the transistors' ramp, made by
+   ``make model``.
+
+The model's integral nonlinearity over ±10 mV is given in section 3.2.
+
+5 Layout
+========
+
+The drawn core is shown below with its metal, via and MIM layers.
+
+.. figure:: wb_core_layout.png
+   :width: 70%
+
+   Figure 6. Layout of wb_core, drawn by layout/wb_core.py and pictured
+   by layout/plot.py.
+
+The core measures 213.0 um by 321.4 um, an area of 68,450 um² by the LVS
+figure, and carries 7.5 pF of extracted wiring capacitance (the sum of the
+capacitors in ``signoff extract``'s netlist of 2026-12-25). It passes the
+kit's KLayout DRC deck, Magic's full rules and netgen LVS under
+``signoff run`` on its own configuration. wb_bias, the shifters and the
+clamp are not drawn yet.
+
+6 Sequencer
+===========
+
+The sequencer runs from DVDD on a 1 MHz CLK. EN and BIAS_OK each pass a
+two-flop synchroniser, and every state is encoded as its own output word,
+so BIAS_EN, CLAMP and READY come straight from flops. The states are
+listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 10 10 58
+
+   * - State
+     - BIAS_EN
+     - CLAMP
+     - READY
+     - Leaves when
+   * - OFF
+     - 0
+     - 1
+     - 0
+     - EN is high and the channel has been off for at least N_OFF clocks
+   * - BIAS
+     - 1
+     - 1
+     - 0
+     - BIAS_OK has been high for N_CLAMP clocks, counted only while it is
+       high
+   * - SETTLE
+     - 1
+     - 0
+     - 0
+     - N_READY clocks have passed, or back to BIAS if BIAS_OK falls
+   * - READY
+     - 1
+     - 0
+     - 1
+     - EN or BIAS_OK falls, through SETTLE for one clock
+
+Any state returns to OFF when the synchronised EN is low. READY always
+passes through SETTLE, so READY falls one clock before the clamp engages.
+The counts and the measured timing are given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 44 14 14 14 14
+
+   * - Interval
+     - Count
+     - tt_027C_1v80
+     - ss_000C_1v62
+     - Limit
+   * - shortest off time, N_OFF
+     - 4 clocks
+     -
+     -
+     -
+   * - BIAS_OK synchronised to CLAMP release, N_CLAMP
+     - 30 clocks
+     -
+     -
+     -
+   * - CLAMP release to READY, N_READY
+     - 12 clocks
+     - 12.0 us
+     - 12.0 us
+     -
+   * - EN rising to CLAMP release
+     -
+     - 36.3 us
+     - 37.3 us
+     -
+   * - EN rising to READY
+     -
+     - 48.3 us
+     - 49.3 us
+     - 50 us
+   * - READY falling to the clamp engaged
+     - 1 clock
+     - 1.00 us
+     - 1.00 us
+     - at least 0.5 us
+
+The measured times are from the wakeup bench of the ``make plots`` run of
+2026-12-25 (Figure 2), in which EN falls at 75 us.
+
+7 Planted faults
+================
+
+Each sign-off configuration carries deliberate slips that its checks must
+catch. ``signoff run`` applies each patch to a copy of the project, runs its
+build step where one is given and requires the named check to fail. The
+slips are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 44 22
+
+   * - Fault
+     - Configuration
+     - Slip
+     - Caught by
+   * - rref_one_unit
+     - wickbridge
+     - the first reference resistor unit of wb_bias ends on AVSS, so R
+       falls to 50 kOhm and every bias current doubles
+     - spec:supply_current
+   * - cc_skips_rz
+     - wickbridge
+     - the Miller capacitor of the INP loop is drawn to GP_G without its
+       nulling resistor (layout rebuilt)
+     - spec:phase_margin_cm
+   * - rg_unit_open
+     - wickbridge
+     - one end of the fourth Rg unit is drawn on net b instead of B, so the
+       unit is left open and the gain falls to about 24 V/V (layout
+       rebuilt), which moves the gain that the model is fitted with
+     - spec:model_fit_gain
+   * - model_norton_doubled
+     - wickbridge
+     - the output current of the Verilog-A model is written as 2y/Ro, so
+       the model's gain doubles
+     - spec:model_gain
+   * - clamp_from_bias_en
+     - wickbridge
+     - the clamp count of the sequencer is no longer held at zero while
+       BIAS_OK is low, so it runs from BIAS_EN and the clamp can be
+       released on the first clock that sees BIAS_OK
+     - spec:logic_bench
+   * - rg_unit_open
+     - wb_core
+     - the same open Rg unit, against the schematic
+     - lvs
+   * - rg_five_units
+     - wb_core
+     - a fifth Rg unit in parallel in the schematic, so the gain would rise
+       to about 40 V/V
+     - lvs
+
+The results of the sign-off run are given in the following table.
+
+.. include:: generated/faults.rst
+
+8 Pending rows
+==============
+
+Every row that fails and every part not built yet stands in
+signoff/pending with its reason, and no release is cut while one does. The
+list at the time of the run is given in the following table.
+
+.. include:: generated/pending.rst

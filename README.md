@@ -17,7 +17,7 @@ The signal path and the blocks are shown below.
   B ───►(+)│ wb_ota ├────►│ MPB + cascode   │
            └────────┘     └─────────────────┘   cascoded sinks I_B on A and B
 
- wb_bias ──► VBN VCN VBP VCP, BIAS_OK          wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
+ wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
 ```
 
 The cells are listed in the following table.
@@ -26,7 +26,7 @@ The cells are listed in the following table.
 |---|---|
 | wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
 | wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, and the compensation of each loop (a cross-coupled Miller capacitor with Rz, and a capacitor to the OTA cascode source); drawn by layout/wb_core.py |
-| wb_bias | beta-multiplier reference, start-up, power-down switches, bias and cascode lines, BIAS_OK |
+| wb_bias | beta-multiplier reference, start-up, power-down switches, bias lines, the OTA cascode line VCP and the core cascode line VCPC, BIAS_OK |
 | wb_lvlshift | DVDD to AVDD shifter for BIAS_EN and CLAMP |
 | wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
 | wb_clamp | transmission gate from OUT to VREF |
@@ -56,9 +56,12 @@ The table below gives every row of the specification and of the project's own co
 | function | 31.04 to 32.96 V/V | 31.81 V/V | ss_000C_1v62_rc_low | extracted | met |
 | bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | extracted | met |
 | bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | extracted | met |
-| model_gain | -2 to 2 % | | | model | pending, not built |
-| logic_bench, logic_reset | 0 | | | logic | pending, not built |
-| flow_drc, flow_setup_*, flow_hold_* | 0, at least 0 ns | | | flow | pending, not built |
+| model_gain | -2 to 2 % | 0.010 % | ss_000C_1v62 | model | met |
+| logic_bench | 0 | 0 failed of 11,298 checks | tt_027C_1v80 | Icarus | met |
+| logic_reset | 0 | 0 of 306 samples | tt_027C_1v80 | Icarus | met |
+| flow_drc | 0 | 0 | tt_027C_1v80 | routed sequencer | met |
+| flow_setup_slow, flow_setup_fast | at least 0 ns | 9.377 ns, 9.805 ns | tt_027C_1v80 | routed sequencer, slow and fast Liberty | met |
+| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.326 ns, 0.158 ns | tt_027C_1v80 | routed sequencer, slow and fast Liberty | met |
 | cm_step (project) | at most 3.2 mV | 27.8 mV | ss_000C_1v62 | extracted | missed |
 | cm_recover (project) | at most 10 us | 14.5 us | ss_000C_1v62 | extracted | missed |
 | ready_time (project) | at most 50 us | 49.26 us | ss_000C_1v62 | extracted | met |
@@ -68,8 +71,11 @@ The table below gives every row of the specification and of the project's own co
 | ramp_ready_valid (project) | at most 0.5 % | 0.86 % | ff_085C_1v98_rc_high | extracted | missed |
 | ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | extracted | met |
 | ok_unpowered (project) | at most 0.1 V | 0.009 V | ff_085C_1v98 | schematic | met |
+| model_fit_gain (project) | 31.04 to 32.96 V/V | 31.82 V/V | ss_000C_1v62_rc_low | extracted | met |
 | full_scale_fit (project, 20 samples) | at most 1 % | 1.18 % | ss_000C_1v62_rc_low | extracted | missed in 1 of 100 samples |
 | core_gain (wb_core.toml) | 31.04 to 32.96 V/V | 31.82 V/V | ss_000C_1v62 | extracted | met |
+
+The two model rows come from `signoff sim` runs of the model bench at each corner. The bench compiles model/wb_channel.va with OpenVAF, fits its gain, offset, curvature, output limits, poles, output resistance and input noise from DC, ramp, AC and noise runs of the transistors, and measures the model's gain in the same way as the gain bench. The model's gain lies within 0.010 % of the transistors' at every corner.
 
 The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between 35 and 51 uV, its standard deviation between 318 and 399 uV, and the worst sample of all 100 is -956 uV (rows offset, offset_mean and offset_sigma, printed as stretch rows with no bound).
 
@@ -95,7 +101,7 @@ The macro pins are listed below.
 
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT` and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Two commands do all the set-up on a fresh machine.
 
@@ -104,8 +110,43 @@ Two commands do all the set-up on a fresh machine.
 | `make typ` | builds the gm/ID tables, the sizes, the sequencer and the core layout, and runs the whole channel at tt_027C_1v80 with the extracted core, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in signoff/; .ci/run calls it |
 
-pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl`, `make test`, `make layout` (layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row) and `make crossings` (benches/crossings.sh runs the shortest benches once at the crossings between corners, outside CI; doc/crossings.rst gives the results). `make model` and `make flow` stop with an error until those parts are built.
+pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl`, `make test`, `make layout` (layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row), `make crossings` (benches/crossings.sh runs the shortest benches once at the crossings between corners, outside CI; doc/crossings.rst gives the results), `make logic` (the sequencer bench and reset test in Icarus, into build/logic), `make flow` (the sequencer through OpenROAD, into build/flow) and `make plots` (the plot benches of doc/plots/plots.toml run once outside CI at typical and at each row's worst corner, and doc/plots/plot.py draws the typical curves of the datasheet, doc/datasheet.rst). `make model` runs the model bench at tt_027C_1v80, then runs the fitted model alone over a linearity ramp and a long noise record into build/model/figures.txt and draws doc/model_transfer.png (matplotlib is needed).
 
-## 5 Repository
+## 5 Sequencer
 
-The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), signoff/ (configurations, locked limits copy, pending list), doc/ (design review, design failure notes, crossings and the layout picture) and tests/ (unit tests, cases/, faults/).
+### 5.1 Bench
+
+benches/wb_seq_tb.sv runs rtl/wb_seq.sv in Icarus against a reference model of its own, which counts whole cycles in each state and, in BIAS, the run of edges that saw BIAS_OK high. The outputs are compared with the model in the middle of every cycle. A behavioural model of the analog side raises BIAS_OK 21.3 us after BIAS_EN (15 to 27 us in the random part), drops it 0.8 us after BIAS_EN falls and 1.5 us after AVDD falls. Every input change is placed off the clock edges, many of them within 0.5 ns of an edge. The cases are listed below, and each one adds checks of its own on the edge at which an output moves.
+
+| Case | Checked |
+|---|---|
+| wake-up | BIAS_EN two edges after EN is sampled, CLAMP released N_CLAMP = 30 edges after BIAS_OK is synchronised, READY N_READY = 12 edges later |
+| EN falls in OFF, BIAS, SETTLE and READY | OFF is held N_OFF = 4 cycles, and READY falls one edge before CLAMP rises |
+| EN back with BIAS_OK still high | the clamp count runs from the entry into BIAS |
+| EN pulses shorter than a clock | no effect unless an edge samples the pulse, then one cycle of BIAS |
+| AVDD drop in SETTLE and in READY | back to BIAS through SETTLE, then a full wake-up |
+| BIAS_OK never rises | BIAS holds with the clamp on |
+| reset in every state | outputs at OFF at once, released near an edge and mid-cycle |
+| random sequence | 400 random EN changes, short pulses, AVDD drops and resets |
+
+The bench prints each failure, then `checks` and `failures`, and ends with an error and no figure if no check was made or a watchdog of 40,000 cycles runs out. Every transition of the model must be taken at least once. The reset test (benches/wb_seq_reset_tb.sv) holds RST_N low from time zero with EN unknown, BIAS_OK undriven and the clock unknown for 300 ns, and counts in `unknown_outputs` every sample of BIAS_EN, CLAMP or READY that is not 0 or 1, during the reset and on each of 300 cycles after it.
+
+### 5.2 Flow
+
+flow/flow.sh takes wb_seq through the stock ORFS flow on sky130hd into a build folder, checks the routed database with the detailed router's DRC, and times the final database with its extracted parasitics in one OpenROAD session for each corner. The flow repairs both corners at once with a hold margin of 0.1 ns. The constraints in flow/wb_seq.sdc are listed in the following table.
+
+| Item | Value |
+|---|---|
+| CLK | 1000 ns, uncertainty 0.25 ns for setup and 0.05 ns for hold |
+| EN, BIAS_OK | asynchronous, at most 10 ns to the first synchroniser stage, no hold check |
+| RST_N | released in step with CLK, input delay 0 to 200 ns (recovery and removal) |
+| outputs | output delay 0 to 200 ns, 10 fF load |
+| inputs | driven by sky130_fd_sc_hd__buf_2 |
+| derate | 0.95 early and 1.05 late, on cells and nets |
+| slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
+| fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
+| die | 60 um by 60 um, 60 cells after synthesis, 12 of them flops |
+
+## 6 Repository
+
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the plot benches and their script) and tests/ (unit tests, cases/, faults/).
