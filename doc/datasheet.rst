@@ -139,7 +139,8 @@ simulated the capacitance-only extraction of the drawn wb_core, with
 wb_bias, the shifters and the clamp from their schematics and estimated
 wire loads. Stretch rows are printed and gate nothing, and the offset rows
 carry no limit because the offset is left untrimmed. The table is written
-by doc/datasheet_tables.py from the sign-off run that its first line names.
+by doc/datasheet_tables.py (``make datasheet``) from the sign-off run that
+it names.
 
 .. include:: generated/characteristics.rst
 
@@ -365,6 +366,21 @@ The counts and the measured timing are given in the following table.
 
 The measured times are from the wakeup bench of the ``make plots`` run of
 2026-12-25 (Figure 2), in which EN falls at 75 us.
+
+6.1 Verification of the sequencer
+---------------------------------
+
+A self-checking testbench runs rtl/wb_seq.sv in Icarus against a reference
+model of its states and counts, compared in the middle of every clock, and
+drives it from a behavioural model of the analog side. It covers a normal
+wake-up with every count checked, EN falling in every state, EN pulses
+shorter than a clock, BIAS_OK falling in SETTLE and in READY, BIAS_OK never
+rising, reset in every state and 400 random steps. A separate reset test
+holds RST_N low from time zero with EN unknown and BIAS_OK undriven, and
+counts every output sample that is not 0 or 1. The sequencer also passes
+the stock OpenROAD flow on sky130hd at 1 MHz, with the slow
+(ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a derate of 5%. The
+figures of both are rows logic_bench, logic_reset and flow_* of section 3.
 
 7 Planted faults
 ================

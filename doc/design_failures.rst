@@ -296,8 +296,9 @@ run of the deck that ``signoff sim`` wrote.
        AVDD ramp is 0.86% from its final value at ff_085C_1v98_rc_high
        (limit 0.5%), OUT needs 13.8 us to return within 0.5% after the
        common-mode step (stated time 10 us), and the step itself grew to
-       16.7 to 24.8 mV. On the extracted core these are 0.86%, 14.5 us and
-       18.0 to 27.8 mV. They are still open.
+       16.7 to 24.8 mV. On the extracted core with the core cascode line of
+       F24 (CI run of 2026-12-25) these are 0.85%, 14.3 us and 18.9 to
+       28.4 mV. They are still open.
      - Each capacitor couples one loop's gate to the other loop's node. This
        cross path gives the differential response a slow tail whenever the
        two loops are moved together while they carry unequal currents, as
@@ -370,7 +371,7 @@ run of the deck that ``signoff sim`` wrote.
 Beyond the limits of the specification, the five-corner closure aimed at
 noise of at most 4.5 uVrms, phase margins of at least 65 degrees on the
 extracted core and a supply current of at most 23 uA, each at the worst of
-the five corners. The CI run of 2026-12-25 gave the figures in the
+the five corners. The last CI run of 2026-12-25 gave the figures in the
 following table, and each is met against its limit but not against its
 target.
 
@@ -391,10 +392,11 @@ target.
        a four-device OTA mirror gave 4.96 uVrms with the top device out of
        saturation. The input pairs carry about 60% of the noise power.
    * - phase margins at least 65 degrees
-     - 64.4 degrees (common mode)
+     - 62.8 degrees (common mode)
      - ss_000C_1v62_rc_low
      - 67.0 degrees on the schematic with the 18.1 pF cross-coupled Miller
-       capacitor. The extraction costs 2.7 degrees there. A larger
+       capacitor. The extraction costs 2.7 degrees there, and the core
+       cascode line of F24 1.6 degrees more. A larger
        capacitor slows the differential loop at ff_085C_1v98_rc_high,
        where the reading at READY is already 0.47% (note F20).
    * - supply current at most 23 uA

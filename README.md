@@ -36,52 +36,33 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below gives every row of the specification and of the project's own configuration. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high (or the one corner that the row names), from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone, which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN; the figures are in build/signoff/wickbridge/spec/values.csv). In the Source column, "extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads.
+The table below gives the rows of the specification, from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone at commit 0aa8b84, 423 s, which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN). Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | supply_current | at most 24 uA | 23.32 uA | tt_027C_1v80 | extracted | met |
 | powerdown_current | at most 200 nA | 3.07 nA | ff_085C_1v98 | extracted | met |
-| wake_time | at most 50 us | 47.85 us | ss_000C_1v62 | extracted | met |
-| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.51 V/V | ss_000C_1v62_rc_low | extracted | met |
-| cmrr (20 samples) | at least 70 dB | 83.9 dB | ff_085C_1v98 | extracted | met |
+| wake_time | at most 50 us | 48.52 us | ss_000C_1v62 | extracted | met |
+| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.59 V/V | ss_000C_1v62_rc_low | extracted | met |
+| cmrr (20 samples) | at least 70 dB | 83.4 dB | ff_085C_1v98 | extracted | met |
 | noise | at most 5 uVrms | 4.93 uVrms | ff_085C_1v98_rc_high | extracted | met |
-| phase_margin_p | at least 60 deg | 77.6 deg | ss_000C_1v62_rc_low | extracted | met |
-| phase_margin_n | at least 60 deg | 92.0 deg | ss_000C_1v62_rc_low | extracted | met |
-| phase_margin_cm | at least 60 deg | 64.4 deg | ss_000C_1v62_rc_low | extracted | met |
-| phase_margin_dm | at least 60 deg | 86.8 deg | ss_000C_1v62_rc_low | extracted | met |
-| cmrr_stretch | at least 90 dB | 83.9 dB | ff_085C_1v98 | extracted | missed (stretch) |
-| noise_stretch | at most 3 uVrms | 4.93 uVrms | ff_085C_1v98_rc_high | extracted | missed (stretch) |
-| function_typical | 31.04 to 32.96 V/V | 31.96 V/V | tt_027C_1v80 | extracted | met |
-| function | 31.04 to 32.96 V/V | 31.81 V/V | ss_000C_1v62_rc_low | extracted | met |
-| bias_startup_enable | at least 0.1 uA | 0.396 uA | ss_000C_1v62 | extracted | met |
-| bias_startup_ramp | at least 0.1 uA | 0.395 uA | ss_000C_1v62 | extracted | met |
-| model_gain | -2 to 2 % | 0.010 % | ss_000C_1v62 | model | met |
-| logic_bench | 0 | 0 failed of 11,298 checks | tt_027C_1v80 | Icarus | met |
-| logic_reset | 0 | 0 of 306 samples | tt_027C_1v80 | Icarus | met |
-| flow_drc | 0 | 0 | tt_027C_1v80 | routed sequencer | met |
-| flow_setup_slow, flow_setup_fast | at least 0 ns | 9.377 ns, 9.805 ns | tt_027C_1v80 | routed sequencer, slow and fast Liberty | met |
-| flow_hold_slow, flow_hold_fast | at least 0 ns | 0.326 ns, 0.158 ns | tt_027C_1v80 | routed sequencer, slow and fast Liberty | met |
-| cm_step (project) | at most 3.2 mV | 27.8 mV | ss_000C_1v62 | extracted | missed |
-| cm_recover (project) | at most 10 us | 14.5 us | ss_000C_1v62 | extracted | missed |
-| ready_time (project) | at most 50 us | 49.26 us | ss_000C_1v62 | extracted | met |
-| ready_settled (project) | at most 0.5 % | 0.47 % | ff_085C_1v98_rc_high | extracted | met |
-| reading_hold (project) | at least 0.5 us | 1.00 us | tt_027C_1v80 | extracted | met |
-| bias_at_release (project) | at most 1 % | 0.005 % | ff_085C_1v98_rc_high | extracted | met |
-| ramp_ready_valid (project) | at most 0.5 % | 0.86 % | ff_085C_1v98_rc_high | extracted | missed |
-| ramp_dropout (project) | at most 5 us | 3.89 us | ss_000C_1v62 | extracted | met |
-| ok_unpowered (project) | at most 0.1 V | 0.009 V | ff_085C_1v98 | schematic | met |
-| model_fit_gain (project) | 31.04 to 32.96 V/V | 31.82 V/V | ss_000C_1v62_rc_low | extracted | met |
-| full_scale_fit (project, 20 samples) | at most 1 % | 1.18 % | ss_000C_1v62_rc_low | extracted | missed in 1 of 100 samples |
-| core_gain (wb_core.toml) | 31.04 to 32.96 V/V | 31.82 V/V | ss_000C_1v62 | extracted | met |
+| phase_margin_p, _n, _cm, _dm | at least 60 deg | 87.5, 90.5, 62.8, 87.0 deg | ss_000C_1v62_rc_low | extracted | met |
+| cmrr_stretch, noise_stretch | at least 90 dB, at most 3 uVrms | 83.4 dB, 4.93 uVrms | as above | extracted | missed (stretch) |
+| function_typical, function | 31.04 to 32.96 V/V | 31.96 V/V, 31.81 V/V | tt_027C_1v80, ss_000C_1v62_rc_low | extracted | met |
+| bias_startup_enable, _ramp | at least 0.1 uA | 0.396 uA, 0.395 uA | ss_000C_1v62 | extracted | met |
+| model_gain | -2 to 2 % | 0.019 % | ss_000C_1v62_rc_low | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0 of 11,298 checks, 0 of 306 samples | one run | RTL in Icarus | met |
+| flow_drc | 0 | 0 | one run | routed sequencer | met |
+| flow_setup_slow, _fast | at least 0 ns | 9.38 ns, 9.81 ns | one run | routed sequencer | met |
+| flow_hold_slow, _fast | at least 0 ns | 0.326 ns, 0.158 ns | one run | routed sequencer | met |
 
-The two model rows come from `signoff sim` runs of the model bench at each corner. The bench compiles model/wb_channel.va with OpenVAF, fits its gain, offset, curvature, output limits, poles, output resistance and input noise from DC, ramp, AC and noise runs of the transistors, and measures the model's gain in the same way as the gain bench. The model's gain lies within 0.010 % of the transistors' at every corner.
+Three of the project's own rows are missed and stand in signoff/pending: the common-mode step on the bridge (cm_step, 28.4 mV against 3.2 mV), its recovery (cm_recover, 14.3 us against 10 us) and the reading at READY after an AVDD ramp (ramp_ready_valid, 0.85 % against 0.5 % at ff_085C_1v98_rc_high). Each has three attempts recorded in doc/design_failures.rst. The other project rows are met, among them ready_time (49.26 us), ready_settled (0.45 %), reading_hold (1.00 us), full_scale_fit (0.28 % worst of 100 samples) and model_fit_gain (31.81 V/V). The five planted faults of signoff/wickbridge.toml and the two of signoff/wb_core.toml are caught.
 
-The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between 35 and 51 uV, its standard deviation between 318 and 399 uV, and the worst sample of all 100 is -956 uV (rows offset, offset_mean and offset_sigma, printed as stretch rows with no bound).
+At the crossings between the corners (`make crossings`, doc/crossings.rst) two results miss. At ss_000C_1v62_rc_low at 85 C the gain is 30.83 V/V at 3 sigma, below the specification's 31.04 V/V, and hot at 1.62 V the end slope of full scale reaches 1.71 % and 2.16 % in some mismatch samples. Both stand in signoff/pending, and doc/design_review.rst, section 4, gives their causes.
 
-The drawn core (layout/wb_core.py; the picture doc/wb_core_layout.png is made from it by `$PYTHON_EXE layout/plot.py`) measures 212.1 um by 321.4 um, an area of 68,160 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance. It passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under `signoff run signoff/wb_core.toml`.
+The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between -48 and -27 uV, its standard deviation between 232 and 302 uV, and the samples lie between -654 and 769 uV.
 
-Every missed row and every part not built yet stands in signoff/pending with its reason. The design review and its cases are in doc/design_review.rst, the design failures met on the way in doc/design_failures.rst, and the runs at the crossings between corners in doc/crossings.rst.
+The Verilog-A model (model/wb_channel.va) is fitted at every corner from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 213.0 um by 321.4 um, an area of 68,450 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance.
 
 ## 3 Pins
 
@@ -110,7 +91,21 @@ Two commands do all the set-up on a fresh machine.
 | `make typ` | builds the gm/ID tables, the sizes, the sequencer and the core layout, and runs the whole channel at tt_027C_1v80 with the extracted core, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in signoff/; .ci/run calls it |
 
-pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing. The other targets are `make tables` (ngspice sweeps of nfet_01v8 and pfet_01v8), `make netlist` (sizing/size.py writes cells/wb_sizes.spice), `make rtl`, `make test`, `make layout` (layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row), `make crossings` (benches/crossings.sh runs the shortest benches once at the crossings between corners, outside CI; doc/crossings.rst gives the results), `make logic` (the sequencer bench and reset test in Icarus, into build/logic), `make flow` (the sequencer through OpenROAD, into build/flow) and `make plots` (the plot benches of doc/plots/plots.toml run once outside CI at typical and at each row's worst corner, and doc/plots/plot.py draws the typical curves of the datasheet, doc/datasheet.rst). `make model` runs the model bench at tt_027C_1v80, then runs the fitted model alone over a linearity ramp and a long noise record into build/model/figures.txt and draws doc/model_transfer.png (matplotlib is needed).
+pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing, and `make plots` and `make model` also need matplotlib. The other targets are listed below. None of them is run by CI.
+
+| Command | Action |
+|---|---|
+| `make tables` | ngspice sweeps of nfet_01v8 and pfet_01v8 into gm/ID tables |
+| `make netlist` | sizing/size.py writes cells/wb_sizes.spice |
+| `make rtl` | compiles the sequencer for d_cosim |
+| `make test` | the unit tests |
+| `make layout` | layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row |
+| `make model` | runs the model bench at tt_027C_1v80, then the fitted model alone over a linearity ramp and a long noise record into build/model/figures.txt, and draws doc/model_transfer.png |
+| `make logic` | the sequencer bench and reset test in Icarus, into build/logic |
+| `make flow` | the sequencer through the stock OpenROAD flow, into build/flow |
+| `make crossings` | benches/crossings.sh runs the shortest benches at the crossings between corners (doc/crossings.rst) |
+| `make plots` | the plot benches of doc/plots/plots.toml at typical and at each row's worst corner, and doc/plots/plot.py draws the typical curves of doc/datasheet.rst |
+| `make datasheet RUN="..."` | doc/datasheet_tables.py writes the tables of doc/datasheet.rst into doc/generated/ from the sign-off runs left in build/signoff, naming the run as given |
 
 ## 5 Sequencer
 
