@@ -77,20 +77,21 @@ crossings: netlist rtl
 # ----------------------------------------------------------------------------
 # Typical curves of the datasheet, run outside CI
 # ----------------------------------------------------------------------------
-# Each bench runs at typical and at the worst corner of its row, one
-# simulation at a time. plot.py reads the runs and writes doc/*.png.
+# The sign-off benches write their curves into their run folders. Each runs
+# here at typical and at the worst corner of its row, and plot.py draws them.
 
-PLOTS       := build/plots
-PLOT_CONFIG := doc/plots/plots.toml
+PLOTS := build/plots
 
 plots: netlist rtl $(GDS)
-	$(SIGNOFF) sim $(PLOT_CONFIG) noise_density -j 1 --out $(PLOTS)/noise_density \
+	$(SIGNOFF) sim $(CONFIG) noise -j 1 --out $(PLOTS)/noise \
 	  --corner tt_027C_1v80,ff_085C_1v98_rc_high
-	$(SIGNOFF) sim $(PLOT_CONFIG) wakeup -j 1 --out $(PLOTS)/wakeup \
+	$(SIGNOFF) sim $(CONFIG) channel -j 1 --out $(PLOTS)/channel \
 	  --corner tt_027C_1v80,ss_000C_1v62
-	$(SIGNOFF) sim $(PLOT_CONFIG) loop_gain -j 1 --out $(PLOTS)/loop_gain \
+	$(SIGNOFF) sim $(CONFIG) loop -j 1 --out $(PLOTS)/loop \
 	  --corner tt_027C_1v80,ss_000C_1v62_rc_low
-	$(SIGNOFF) sim $(PLOT_CONFIG) cmrr_sweep -j 1 --out $(PLOTS)/cmrr_sweep \
+	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr_nominal \
+	  --corner tt_027C_1v80,ff_085C_1v98 --samples 0
+	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr \
 	  --corner tt_027C_1v80,ff_085C_1v98 --samples 3
 	$(PYTHON) doc/plots/plot.py --runs $(PLOTS) --out doc
 

@@ -101,5 +101,14 @@ let err_vbp = abs(vbp_rel - vbp_fin) / abs(v(avdd)[0] - vbp_fin)
 let err_vcp = abs(vcp_rel - vcp_fin) / abs(v(avdd)[0] - vcp_fin)
 let bias_err_pct = 100 * max(max(err_vbn, err_vcn), max(err_vbp, err_vcp))
 echo "bias_err_pct = $&bias_err_pct"
+
+* waveforms of the datasheet's wake-up curve, written into the run folder
+set wr_singlescale
+set wr_vecnames
+let en = v(en)
+let clamp = v(xchannel.clamp_d)
+let ready = v(ready)
+let step_mv = step * 1e3
+wrdata wakeup.txt en clamp ready step_mv
 .endc
 .end

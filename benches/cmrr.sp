@@ -46,5 +46,17 @@ let cmrr_50hz_db = 20 * log10(gain_dm / gain_cm)
 let gain_dm_50hz = gain_dm
 echo "cmrr_50hz_db = $&cmrr_50hz_db"
 echo "gain_dm_50hz = $&gain_dm_50hz"
+
+* both responses against frequency for the datasheet curve
+set wr_singlescale
+set wr_vecnames
+ac dec 20 1 1meg
+set dm = $curplot
+alter @vinp[acmag] = 1
+alter @vinn[acmag] = 1
+alter @vinn[acphase] = 0
+ac dec 20 1 1meg
+let cmrr_db = db({$dm}.out - {$dm}.vref) - db(v(out) - v(vref))
+wrdata cmrr_sweep.txt cmrr_db
 .endc
 .end

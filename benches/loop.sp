@@ -35,11 +35,15 @@ IPN   0     gn_o   dc 0 ac 0
 
 .control
 set num_threads=1
+set wr_singlescale
+set wr_vecnames
 
 * ----------------------------------------------------------------------------
 * Configurations: P alone, N alone, both in phase, both in antiphase
 * ----------------------------------------------------------------------------
 set names = ( pm_p_deg pm_n_deg pm_cm_deg pm_dm_deg )
+set modes = ( p n cm dm )
+set sides = ( p n )
 set ampp  = ( 1 0 1 1 )
 set ampn  = ( 0 1 1 1 )
 set phn   = ( 0 0 0 180 )
@@ -49,11 +53,12 @@ while cfg <= 4
   set ap = $ampp[$&cfg]
   set an = $ampn[$&cfg]
   set ph = $phn[$&cfg]
+  set name = $modes[$&cfg]
   let worst = 1000
 
-  foreach vd -0.005 0 0.005
-    alter vinp dc = 0.9 + $vd
-    alter vinn dc = 0.9 - $vd
+  foreach vd -5 0 5
+    alter vinp dc = 0.9 + $vd * 1e-3
+    alter vinn dc = 0.9 - $vd * 1e-3
 
     * voltage injection
     alter @vpp[acmag] = $ap
@@ -105,6 +110,7 @@ while cfg <= 4
         * of 180 degrees.
         let crossings = 0
         let pm = 1000
+        let f_pm = 0
         let count = length(mag)
         let k = 1
         while k < count
@@ -125,6 +131,7 @@ while cfg <= 4
               end
               if pm_here < pm
                 let pm = pm_here
+                let f_pm = real(frequency[k - 1]) + share * real(frequency[k] - frequency[k - 1])
               end
               let crossings = crossings + 1
             end
@@ -138,6 +145,14 @@ while cfg <= 4
         if pm < worst
           let worst = pm
         end
+
+        * each curve and its worst crossing, for the datasheet
+        let mag_db = db(t)
+        let phase_deg = phase
+        set file = "loop_{$name}_{$vd}_$sides[$side].txt"
+        wrdata $file mag_db phase_deg
+        echo "curve {$name}_{$vd}_$sides[$side]: f_unity_hz = $&f_pm pm_deg = $&pm"
+
       end
     end
     destroy $pv $pc

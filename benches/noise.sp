@@ -35,5 +35,13 @@ let vn_in_uvrms = inoise_total * 1e6
 let vn_out_uvrms = onoise_total * 1e6
 echo "vn_in_uvrms = $&vn_in_uvrms"
 echo "vn_out_uvrms = $&vn_out_uvrms"
+
+* density to 10 kHz for the datasheet curve, written into the run folder
+set wr_singlescale
+set wr_vecnames
+noise v(out, vref) vinp dec 20 1 10k
+setplot noise3
+let in_nv = inoise_spectrum * 1e9
+wrdata noise_density.txt in_nv
 .endc
 .end

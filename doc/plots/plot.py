@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ============================================================================
-# plot.py    typical curves of the datasheet from the plot runs
+# plot.py    typical curves of the datasheet from bench runs
 # ============================================================================
 
 import argparse
@@ -16,7 +16,8 @@ import numpy as np
 from PIL import Image
 
 ROOT = Path(__file__).resolve().parents[2]
-FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)\s*$")
+# "name = number", and the measure lines that carry their window after it
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+0-9.eE]+)(\s+(from|at)=.*)?\s*$")
 CURVE = re.compile(r"^curve (\w+)_(-?\d+)_([pn]): f_unity_hz = (\S+) pm_deg = (\S+)")
 
 NOISE_CORNERS = ["tt_027C_1v80", "ff_085C_1v98_rc_high"]
@@ -41,8 +42,8 @@ DPI  = 100
 # Run folders
 # ----------------------------------------------------------------------------
 
-def run_folder(runs, bench, corner):
-    folder = runs / bench / "spec" / bench / corner
+def run_folder(runs, bench, corner, out=None):
+    folder = runs / (out or bench) / "spec" / bench / corner
     if not folder.is_dir():
         sys.exit(f"plot: no run in {folder}; run make plots")
     return folder
@@ -90,7 +91,7 @@ def save(figure, path):
 def plot_noise(runs, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in NOISE_CORNERS:
-        folder = run_folder(runs, "noise_density", corner)
+        folder = run_folder(runs, "noise", corner)
         table = read_table(folder / "noise_density.txt")
         rms = read_figures(folder)["vn_in_uvrms"]
         axis.loglog(table["frequency"], table["in_nv"], color=COLORS[corner],
@@ -102,7 +103,7 @@ def plot_noise(runs, out):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=8)
     title(figure, "Input-referred noise density, bridge arms of 5 kOhm included",
-          "noise_density", NOISE_CORNERS)
+          "noise", NOISE_CORNERS)
     figure.tight_layout()
     save(figure, out / "typical_noise.png")
 
@@ -117,7 +118,7 @@ def plot_wakeup(runs, out):
     styles = ["-", "--"]
 
     for style, corner in zip(styles, WAKE_CORNERS):
-        folder = run_folder(runs, "wakeup", corner)
+        folder = run_folder(runs, "channel", corner)
         table = read_table(folder / "wakeup.txt")
         figures = read_figures(folder)
         time = table["time"] * 1e6
@@ -129,11 +130,12 @@ def plot_wakeup(runs, out):
             logic.plot(time, table[name] / supply + 1.5 * offset, color=color,
                        linestyle=style, linewidth=1)
 
-        final = figures["final_mv"]
+        # the first wake-up of the channel bench, EN rising at 5 us
+        final = figures["final_a"] * 1e3
         band = 0.005 * abs(final)
         wake = figures["t_wake_us"] + 5
-        ready = figures["t_ready_us"] + 5
-        label = f"{corner}, wake {figures['t_wake_us']:.1f} us, READY {figures['t_ready_us']:.1f} us"
+        ready = figures["t_ready_a"] * 1e6
+        label = f"{corner}, wake {figures['t_wake_us']:.1f} us, READY {ready - 5:.1f} us"
         step.plot(time, table["step_mv"], color=color, linestyle=style, linewidth=1, label=label)
         zoom.plot(time, table["step_mv"] - final, color=color, linestyle=style, linewidth=1)
         for axis in (step, zoom):
@@ -153,7 +155,7 @@ def plot_wakeup(runs, out):
     for axis in (logic, step, zoom):
         axis.grid(True, alpha=0.3)
     title(figure, "Wake-up by EN with +10 mV on the bridge after a long off time",
-          "wakeup", WAKE_CORNERS)
+          "channel", WAKE_CORNERS)
     figure.tight_layout()
     save(figure, out / "typical_wakeup.png")
 
@@ -177,7 +179,7 @@ def plot_loop(runs, out):
     modes = [("cm", "common mode (loops in phase)"), ("dm", "differential mode (antiphase)")]
 
     for corner in LOOP_CORNERS:
-        folder = run_folder(runs, "loop_gain", corner)
+        folder = run_folder(runs, "loop", corner)
         curves = loop_curves(folder)
         color = COLORS[corner]
         for column, (mode, name) in enumerate(modes):
@@ -215,7 +217,7 @@ def plot_loop(runs, out):
     axes[0, 0].set_ylabel("|T| (dB)")
     axes[1, 0].set_ylabel("Phase of T (deg)")
     title(figure, "Loop gain of the buffer loops, Tian probe, lowest margin of -5, 0 and +5 mV",
-          "loop_gain", LOOP_CORNERS)
+          "loop", LOOP_CORNERS)
     figure.tight_layout()
     save(figure, out / "typical_loop_gain.png")
 
@@ -228,11 +230,11 @@ def plot_cmrr(runs, out):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CMRR_CORNERS:
         color = COLORS[corner]
-        runs_of_corner = [(corner, "nominal devices", 2.0, "--")]
-        runs_of_corner += [(f"{corner}_sample_{sample}", f"sample {sample}", 1.0, "-")
+        runs_of_corner = [("cmrr_nominal", corner, "nominal devices", 2.0, "--")]
+        runs_of_corner += [("cmrr", f"{corner}_sample_{sample}", f"sample {sample}", 1.0, "-")
                            for sample in range(1, CMRR_SAMPLES + 1)]
-        for folder_name, name, width, style in runs_of_corner:
-            folder = run_folder(runs, "cmrr_sweep", folder_name)
+        for out_name, folder_name, name, width, style in runs_of_corner:
+            folder = run_folder(runs, "cmrr", folder_name, out_name)
             table = read_table(folder / "cmrr_sweep.txt")
             at_50hz = read_figures(folder)["cmrr_50hz_db"]
             axis.semilogx(table["frequency"], table["cmrr_db"], color=color, linestyle=style,
@@ -246,13 +248,13 @@ def plot_cmrr(runs, out):
     axis.grid(True, which="both", alpha=0.3)
     axis.legend(fontsize=7, loc="upper right", ncol=2)
     title(figure, f"CMRR, nominal devices and mismatch samples 1 to {CMRR_SAMPLES} (seeds 1 to {CMRR_SAMPLES})",
-          "cmrr_sweep", CMRR_CORNERS)
+          "cmrr", CMRR_CORNERS)
     figure.tight_layout()
     save(figure, out / "typical_cmrr.png")
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draws the typical curves from the plot runs.")
+    parser = argparse.ArgumentParser(description="Draws the typical curves from runs of the sign-off benches.")
     parser.add_argument("--runs", default=str(ROOT / "build" / "plots"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args(argv)
