@@ -142,7 +142,7 @@ carry no limit because the offset is left untrimmed. The table is written
 by doc/datasheet_tables.py (``make datasheet``) from the sign-off run that
 it names.
 
-.. include:: generated/characteristics.rst
+.. include:: datasheet_characteristics.rst
 
 3.1 Model
 ---------
@@ -156,7 +156,7 @@ the same source impedances and load, so every figure below comes from the
 model and was fitted in the same run. The fitted parameters are given in
 the following table.
 
-.. include:: generated/model.rst
+.. include:: datasheet_model.rst
 
 The model follows the transistors within 0.02% of full scale inside
 ±10 mV. Between 20 and 30 mV, where the transistors leave the linear range,
@@ -201,18 +201,18 @@ core.
 4 Typical curves
 ================
 
-Each curve below is made by ``make plots``. It runs one plot bench of
-doc/plots/plots.toml with ``signoff sim`` at typical and at the worst
-corner of the row, on the extracted wb_core, and doc/plots/plot.py draws the
-figure from the vectors that the deck writes. Every plot bench prints the
-figure of its row again and holds it to the same limit as a stretch row.
-These figures agree with the sign-off benches at the same corner. The curves
-below are from the ``make plots`` run of 2026-12-25.
+Each curve below is made by ``make plots``. The noise, channel, loop and
+cmrr benches of the sign-off write their curves into their run folders,
+and ``make plots`` runs each of them with ``signoff sim`` at typical and at
+the worst corner of its row, on the extracted wb_core. doc/plots/plot.py
+then draws the figures from those files, so every curve comes from the same
+deck as its row. The curves below are from the ``make plots`` run of
+2026-12-25, whose figures equal those of the CI run at the same corners.
 
 .. figure:: typical_noise.png
    :width: 100%
 
-   Figure 1. Input-referred noise density, noise_density bench at
+   Figure 1. Input-referred noise density, noise bench at
    tt_027C_1v80 and ff_085C_1v98_rc_high.
 
 Flicker noise dominates up to about 1 kHz, above which the density
@@ -223,7 +223,7 @@ each corner.
    :width: 100%
 
    Figure 2. Wake-up by EN with +10 mV on the bridge after a long off time,
-   wakeup bench at tt_027C_1v80 and ss_000C_1v62.
+   channel bench at tt_027C_1v80 and ss_000C_1v62.
 
 The lower panel gives OUT − VREF from its final value, and the shaded band
 is 0.5% of the final step, which OUT enters 39.2 us after EN at
@@ -232,7 +232,7 @@ tt_027C_1v80 and 48.5 us after EN at ss_000C_1v62.
 .. figure:: typical_loop_gain.png
    :width: 100%
 
-   Figure 3. Loop gain T of the two buffer loops broken together, loop_gain
+   Figure 3. Loop gain T of the two buffer loops broken together, loop
    bench at tt_027C_1v80 and ss_000C_1v62_rc_low.
 
 Each panel shows the input and side with the lowest margin of -5, 0 and
@@ -246,7 +246,7 @@ at every unity-gain crossing, not only at the first.
 .. figure:: typical_cmrr.png
    :width: 100%
 
-   Figure 4. CMRR against frequency, cmrr_sweep bench at tt_027C_1v80 and
+   Figure 4. CMRR against frequency, cmrr bench at tt_027C_1v80 and
    ff_085C_1v98, nominal devices and mismatch samples 1 to 3.
 
 With nominal devices the CMRR at 50 Hz is 124 dB, and it falls at 20 dB a
@@ -364,7 +364,7 @@ The counts and the measured timing are given in the following table.
      - 1.00 us
      - at least 0.5 us
 
-The measured times are from the wakeup bench of the ``make plots`` run of
+The measured times are from the channel bench of the ``make plots`` run of
 2026-12-25 (Figure 2), in which EN falls at 75 us.
 
 6.1 Verification of the sequencer
@@ -437,7 +437,7 @@ slips are listed in the following table.
 
 The results of the sign-off run are given in the following table.
 
-.. include:: generated/faults.rst
+.. include:: datasheet_faults.rst
 
 8 Pending rows
 ==============
@@ -446,4 +446,4 @@ Every row that fails and every part not built yet stands in
 signoff/pending with its reason, and no release is cut while one does. The
 list at the time of the run is given in the following table.
 
-.. include:: generated/pending.rst
+.. include:: datasheet_pending.rst

@@ -194,7 +194,7 @@ def main():
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
     parser.add_argument("--core-run", default=str(ROOT / "build" / "signoff" / "wb_core"))
     parser.add_argument("--config", default=str(ROOT / "signoff" / "wickbridge.toml"))
-    parser.add_argument("--out", default=str(ROOT / "doc" / "generated"))
+    parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args()
 
     run = Path(args.run)
@@ -207,10 +207,10 @@ def main():
         corners = [corner["name"] for corner in
                    tomllib.loads((ROOT / "signoff" / "wickbridge.limits.toml").read_text())["corner"]]
         texts = {
-            "characteristics.rst": characteristics(pairs, args.name),
-            "model.rst": model_table(run, corners, args.name),
-            "faults.rst": faults([run / "report.json", Path(args.core_run) / "report.json"], args.name),
-            "pending.rst": pending(ROOT / "signoff" / "pending", args.name),
+            "datasheet_characteristics.rst": characteristics(pairs, args.name),
+            "datasheet_model.rst": model_table(run, corners, args.name),
+            "datasheet_faults.rst": faults([run / "report.json", Path(args.core_run) / "report.json"], args.name),
+            "datasheet_pending.rst": pending(ROOT / "signoff" / "pending", args.name),
         }
     except TableError as error:
         sys.exit(f"datasheet_tables: {error}")

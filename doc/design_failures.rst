@@ -365,7 +365,73 @@ run of the deck that ``signoff sim`` wrote.
        62.8 degrees at ss_000C_1v62_rc_low, the reading at READY 0.43% at
        ff_085C_1v98_rc_high and the wake time 48.5 us at ss_000C_1v62.
 
-6 Design targets not reached
+6 Model, sequencer checks and benches
+=====================================
+
+The notes below were met while the Verilog-A model, the sequencer's
+testbenches and the flow were built, in runs of the model, logic and flow
+benches with ``signoff sim`` and in plain ngspice and Icarus runs of their
+decks, and while the typical curves were drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failure
+     - Cause
+     - Fix
+   * - F25
+     - A DC sweep of the transistors over ±40 mV in 0.5 mV steps took
+       186 s at tt_027C_1v80, too long for a bench that runs at five
+       corners.
+     - Every point fell back to gmin stepping, and no solver option helped.
+     - The transfer curve comes from a slow triangular ramp, with the
+       rising and falling halves averaged. It agrees with DC points within
+       2 uV over full scale. The gain is still read from DC points at
+       ±10 mV, as the gain bench reads it.
+   * - F26
+     - Fits of the model's response with one to three poles were off by 9%
+       to 100%.
+     - The loop response has zeros from the compensation, which a model
+       of poles alone cannot follow.
+     - Three poles and two zeros, fitted up to where the response falls to
+       0.2 of its DC value. The fit is within 0.9% in that band at every
+       corner.
+   * - F27
+     - The first compiled model gave 2.908 mV at zero input in a DC sweep
+       where the operating point gave 3.200 mV.
+     - ngspice accepts each sweep step within reltol of the 0.9 V node,
+       which is up to 0.9 mV there.
+     - The model decks set reltol=1e-6.
+   * - F28
+     - With the open Rg unit planted, the extraction stopped before the
+       output limit, so the model's gain row was left unmeasured instead of
+       failing.
+     - At 24 V/V the ±40 mV ramp does not reach the limit of OUT.
+     - The ramp spans ±60 mV.
+   * - F29
+     - The reset test counted 306 unknown outputs although they read 0, 1
+       and 0.
+     - Icarus 13 returned 1 from ``$isunknown`` on the concatenated
+       outputs.
+     - Each output is tested by a reduction XOR compared with x.
+   * - F30
+     - The first pass through the flow warned that EN and BIAS_OK had no
+       input delay, so their first flops were left unconstrained.
+     - The asynchronous inputs had only a maximum delay.
+     - A zero input delay under the 10 ns bound, and no hold check.
+   * - F31
+     - On the design before the core cascode line, the plot of the loop
+       gain at ss_000C_1v62_rc_low showed a differential bump near 600 kHz
+       that rose back over 0 dB, while the loop bench read the phase
+       margin only at the first unity crossing.
+     - A second crossing was never judged.
+     - The loop bench takes the margin at every unity crossing. Its unit
+       test has a stub with a resonant side path whose third crossing is
+       the worst.
+
+7 Design targets not reached
 ============================
 
 Beyond the limits of the specification, the five-corner closure aimed at

@@ -104,8 +104,8 @@ pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if mis
 | `make logic` | the sequencer bench and reset test in Icarus, into build/logic |
 | `make flow` | the sequencer through the stock OpenROAD flow, into build/flow |
 | `make crossings` | benches/crossings.sh runs the shortest benches at the crossings between corners (doc/crossings.rst) |
-| `make plots` | the plot benches of doc/plots/plots.toml at typical and at each row's worst corner, and doc/plots/plot.py draws the typical curves of doc/datasheet.rst |
-| `make datasheet RUN="..."` | doc/datasheet_tables.py writes the tables of doc/datasheet.rst into doc/generated/ from the sign-off runs left in build/signoff, naming the run as given |
+| `make plots` | runs the noise, channel, loop and cmrr benches, which write their curves into their run folders, at typical and at each row's worst corner, and doc/plots/plot.py draws the typical curves of doc/datasheet.rst |
+| `make datasheet RUN="..."` | doc/datasheet_tables.py writes the tables of doc/datasheet.rst (doc/datasheet_*.rst) from the sign-off runs left in build/signoff, naming the run as given |
 
 ## 5 Sequencer
 
@@ -140,8 +140,8 @@ flow/flow.sh takes wb_seq through the stock ORFS flow on sky130hd into a build f
 | derate | 0.95 early and 1.05 late, on cells and nets |
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
-| die | 60 um by 60 um, 60 cells after synthesis, 12 of them flops |
+| die | 60 um by 60 um, holding 60 cells after synthesis, 12 of them flops (make flow of 2026-12-25) |
 
 ## 6 Repository
 
-The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the plot benches and their script) and tests/ (unit tests, cases/, faults/).
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the script of the typical curves) and tests/ (unit tests, cases/, faults/).
