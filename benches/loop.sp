@@ -42,6 +42,8 @@ set wr_vecnames
 * Configurations: P alone, N alone, both in phase, both in antiphase
 * ----------------------------------------------------------------------------
 set names = ( pm_p_deg pm_n_deg pm_cm_deg pm_dm_deg )
+set gains = ( dc_gain_p_db dc_gain_n_db none none )
+set speeds = ( f_cross_p_hz f_cross_n_hz f_cross_cm_hz f_cross_dm_hz )
 set modes = ( p n cm dm )
 set sides = ( p n )
 set ampp  = ( 1 0 1 1 )
@@ -55,6 +57,8 @@ while cfg <= 4
   set ph = $phn[$&cfg]
   set name = $modes[$&cfg]
   let worst = 1000
+  let dc_low = 1000
+  let f_low = 1e12
 
   foreach vd -5 0 5
     alter vinp dc = 0.9 + $vd * 1e-3
@@ -111,6 +115,7 @@ while cfg <= 4
         let crossings = 0
         let pm = 1000
         let f_pm = 0
+        let f_first = 0
         let count = length(mag)
         let k = 1
         while k < count
@@ -122,6 +127,7 @@ while cfg <= 4
               let phase_unity = phase[k - 1] + share * (phase[k] - phase[k - 1])
               let wrapped = phase_unity - 360 * floor((phase_unity + 180) / 360)
               if crossings = 0
+                let f_first = real(frequency[k - 1]) + share * real(frequency[k] - frequency[k - 1])
                 let pm_here = 180 + wrapped
                 if wrapped > 0
                   let pm_here = wrapped - 180
@@ -145,6 +151,16 @@ while cfg <= 4
         if pm < worst
           let worst = pm
         end
+        * slowest first crossing, which sets the settling
+        if f_first < f_low
+          let f_low = f_first
+        end
+
+        * loop gain at the lowest frequency of the sweep
+        let dc_here = db(mag[0])
+        if dc_here < dc_low
+          let dc_low = dc_here
+        end
 
         * each curve and its worst crossing, for the datasheet
         let mag_db = db(t)
@@ -159,6 +175,10 @@ while cfg <= 4
   end
 
   echo "$names[$&cfg] = $&worst"
+  echo "$speeds[$&cfg] = $&f_low"
+  if cfg <= 2
+    echo "$gains[$&cfg] = $&dc_low"
+  end
   let cfg = cfg + 1
 end
 .endc

@@ -119,9 +119,10 @@ XDCP1  CP1     VCP     AVDD AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
 XDCP2  VCPC    VCP     CP1  AVDD sky130_fd_pr__pfet_01v8 W={bias_w_cpd} L={bias_l_cpd}
 + ad={bias_w_cpd*0.29} as={bias_w_cpd*0.29} pd={2*bias_w_cpd+0.58} ps={2*bias_w_cpd+0.58}
-* Core cascode line, VCP plus the feed current through ten 50 kOhm units
-* (about 0.13 V). It gives the copy cascodes at OUT headroom at the top of
-* full scale at 1.62 V. The OTA cascodes stay on VCP.
+* Core cascode line, VCP plus the feed current through fourteen 50 kOhm units
+* (about 0.18 V). It gives the copy cascodes at OUT headroom at the top of
+* full scale at 1.62 V and 85 C, and the main devices in weak inversion keep
+* their own drain margin. The OTA cascodes stay on VCP.
 XRCP1  VCPC    RCP1    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 XRCP2  RCP1    RCP2    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 XRCP3  RCP2    RCP3    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
@@ -131,7 +132,11 @@ XRCP6  RCP5    RCP6    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bia
 XRCP7  RCP6    RCP7    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 XRCP8  RCP7    RCP8    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 XRCP9  RCP8    RCP9    AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
-XRCP10 RCP9    VCP     AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP10 RCP9    RCP10   AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP11 RCP10   RCP11   AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP12 RCP11   RCP12   AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP13 RCP12   RCP13   AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+XRCP14 RCP13   VCP     AVSS      sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
 * feed, I_REF / 2
 XKCP   VCP     N       AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_cps} L={bias_l_cps}
 + ad={bias_w_cps*0.29} as={bias_w_cps*0.29} pd={2*bias_w_cps+0.58} ps={2*bias_w_cps+0.58}

@@ -124,18 +124,18 @@ def placement(s):
                mos(["N.R6", "N.F6", "CMP_N"], "VBP", w_fold, l_fold),
                mos(["P.R6", "P.F6", "CMP_P"], "VBP", w_fold, l_fold)]
 
-    # main devices and copies in halves, then the PMOS cascodes and switches
-    w_mp, l_mp = s["core_w_mp"] / 2, s["core_l_mp"]
+    # main devices and copies in quarters (LU.3, as above), their four islands
+    # twice over, then the PMOS cascodes and switches
+    w_mp, l_mp = s["core_w_mp"] / 4, s["core_l_mp"]
     w_mpc, l_mpc = s["core_w_mpc"] / 2, s["core_l_mpc"]
     w_pc, l_pc = s["ota_w_pc"], s["ota_l_pc"]
     w_sw, l_sw = s["core_w_sw"], s["core_l_sw"]
     edge_mp = dummy("p", w_mp, l_mp)
-    main_p = [edge_mp,
-              mos(["XA", "AVDD", "XA2"], "GP_G", w_mp, l_mp),
-              mos(["XB", "AVDD", "XB2"], "GN_G", w_mp, l_mp),
-              mos(["XB2", "AVDD", "XB"], "GN_G", w_mp, l_mp),
-              mos(["XA2", "AVDD", "XA"], "GP_G", w_mp, l_mp),
-              edge_mp,
+    main = [mos(["XA", "AVDD", "XA2"], "GP_G", w_mp, l_mp),
+            mos(["XB", "AVDD", "XB2"], "GN_G", w_mp, l_mp),
+            mos(["XB2", "AVDD", "XB"], "GN_G", w_mp, l_mp),
+            mos(["XA2", "AVDD", "XA"], "GP_G", w_mp, l_mp)]
+    main_p = [edge_mp] + main + main + [edge_mp,
               dummy("p", w_mpc, l_mpc),
               mos(["A", "XA", "A"], "VCPC", w_mpc, l_mpc),
               mos(["B", "XB", "B"], "VCPC", w_mpc, l_mpc),

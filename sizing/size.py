@@ -98,15 +98,15 @@ def snap(value):
 
 DEVICES = [
     # wb_ota
-    ("ota_in",    "nfet_01v8",  8, "area",  2400, 1.0e-6, "input pair, gate area from the flicker budget"),
+    ("ota_in",    "nfet_01v8", 10, "area",  3000, 1.0e-6, "input pair, gate area from the flicker budget"),
     ("ota_tail",  "nfet_01v8", 20, "width",    6, 1.5e-6, "three VBN units, below the folding current"),
     ("ota_fold",  "pfet_01v8", 20, "width",   32, 2.0e-6, "four VBP units, two in series"),
     ("ota_pc",    "pfet_01v8",  2, "width",   20, 1.25e-6, "VCP unit density at the branch current"),
-    ("ota_nc",    "nfet_01v8",  2, "width",    5, 1.25e-6, "VCN unit density at the branch current"),
+    ("ota_nc",    "nfet_01v8",  2, "width",    8, 1.25e-6, "below VCN unit density, room for the mirror under GP"),
     ("ota_mir",   "nfet_01v8", 20, "width",    5, 1.25e-6, "three in series, flicker falls with L squared"),
     ("ota_keep",  "nfet_01v8", 0.5, "width",   2, 0.0,    "wake-up keeper, off once VBP has settled"),
     # wb_core
-    ("core_mp",   "pfet_01v8", 10, "gmid",  13, 2.5e-6, "moderate inversion, headroom at OUT"),
+    ("core_mp",   "pfet_01v8",  5, "width",   98, 2.5e-6, "weak inversion, holds GP above the OTA output stack at 1.62 V"),
     ("core_mpc",  "pfet_01v8",  2, "width",   40, 2.5e-6, "five VCP units"),
     ("core_sink", "nfet_01v8", 20, "width",   10, 2.5e-6, "five VBN units"),
     ("core_snc",  "nfet_01v8",  2, "width",   10, 2.5e-6, "five VCN units"),
@@ -164,7 +164,7 @@ FIXED = [
     ("core_w_cc",   27.29, "Miller capacitor unit, twelve give the 18.1 pF of a 95 um plate, common-mode margin with low passives"),
     ("core_l_cc",   27.29, "Miller capacitor unit, square, within the 30 um MIM limit of the kit"),
     ("core_n_cc",   12,    "Miller capacitor units, 3 x 4, read by the layout"),
-    ("core_l_rz",   140,   "nulling resistor, about 67 kOhm, balances the common-mode margin at ss and ff"),
+    ("core_l_rz",   125,   "nulling resistor, about 60 kOhm, best common-mode margin at ss with low passives"),
     ("core_w_ck",   23.21, "cascode-node capacitor unit, nine give the 9.9 pF of a 70 um plate, little load on GP in differential mode"),
     ("core_l_ck",   23.21, "cascode-node capacitor unit, square, within the 30 um MIM limit of the kit"),
     ("core_n_ck",   9,     "cascode-node capacitor units, 3 x 3, read by the layout"),

@@ -151,6 +151,47 @@ def test_worst_in_the_other_order(tmp_path):
 
 
 # ----------------------------------------------------------------------------
+# DC loop gain and crossover
+# ----------------------------------------------------------------------------
+def dc_gain_db(side, **params):
+    return 20 * math.log10(abs(ratios(side, **params)["t"](2 * math.pi * 1e-3)))
+
+
+def crossover_hz(side, **params):
+    return crossing(ratios(side, **params)["t"]) / (2 * math.pi)
+
+
+def test_stub_loops_differ_in_gain_and_speed():
+    assert abs(dc_gain_db("p") - dc_gain_db("n")) > 6
+    assert crossover_hz("p") > 1.5 * crossover_hz("n")
+
+
+def test_dc_gain(known):
+    assert known["dc_gain_p_db"] == pytest.approx(dc_gain_db("p"), abs=0.2)
+    assert known["dc_gain_n_db"] == pytest.approx(dc_gain_db("n"), abs=0.2)
+
+
+def test_crossover(known):
+    assert known["f_cross_p_hz"] == pytest.approx(crossover_hz("p"), rel=0.03)
+    assert known["f_cross_n_hz"] == pytest.approx(crossover_hz("n"), rel=0.03)
+
+
+def test_joint_crossover_takes_slowest(known):
+    slowest = min(crossover_hz("p"), crossover_hz("n"))
+    assert known["f_cross_cm_hz"] == pytest.approx(slowest, rel=0.03)
+    assert known["f_cross_dm_hz"] == pytest.approx(slowest, rel=0.03)
+
+
+def test_gain_and_crossover_in_the_other_order(tmp_path):
+    swapped = run_bench(tmp_path, **SWAPPED)
+    assert swapped["dc_gain_p_db"] == pytest.approx(dc_gain_db("p", **SWAPPED), abs=0.2)
+    assert swapped["dc_gain_n_db"] == pytest.approx(dc_gain_db("n", **SWAPPED), abs=0.2)
+    slowest = min(crossover_hz("p", **SWAPPED), crossover_hz("n", **SWAPPED))
+    assert swapped["f_cross_cm_hz"] == pytest.approx(slowest, rel=0.03)
+    assert swapped["f_cross_dm_hz"] == pytest.approx(slowest, rel=0.03)
+
+
+# ----------------------------------------------------------------------------
 # Gain back over 1 above the first crossing
 # ----------------------------------------------------------------------------
 RESONANT = {"gm1_p": "10u", "gmb_p": "0.2m"}
