@@ -4,6 +4,10 @@
 
 .include $ROOT/cells/wb_analog.spice
 
+* KLU solves each operating point about a quarter faster here. It breaks
+* .noise, so the noise bench keeps the default solver.
+.option klu
+
 * supplies and reference
 Vavdd  AVDD   0 {vdd}
 Vdvdd  DVDD   0 {vaon}

@@ -11,8 +11,8 @@
 module wb_seq_tb;
 
     localparam int  N_OFF      = 4;
-    localparam int  N_CLAMP    = 27;
-    localparam int  N_READY    = 10;
+    localparam int  N_CLAMP    = 28;
+    localparam int  N_READY    = 12;
     localparam real PERIOD     = 1000.0;
     localparam real FIRST_EDGE = 250.0;
     parameter  int  MAX_CYCLES = 40000;

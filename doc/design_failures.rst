@@ -431,7 +431,139 @@ decks, and while the typical curves were drawn.
        test has a stub with a resonant side path whose third crossing is
        the worst.
 
-7 Design targets not reached
+7 Buffer headroom and the differential loop
+===========================================
+
+The notes below were met while the buffer loops were reworked for headroom
+at 1.62 V and for a faster differential settle. They come from ``signoff
+sim`` runs of single benches on the schematic at the named corners, with
+``--at temp=0,85`` where a temperature is given, and from operating-point
+and waveform probes added to plain ngspice runs of the decks that ``signoff
+sim`` wrote. The variants were run in scratch copies of the project.
+
+7.1 Differential loop
+---------------------
+
+In differential mode node A sits on Rg / 2, and the main device gains only
+G = gm_MPA Rg / 2 from GP to node A. The loop is a single integrator on GP,
+
+   T_dm(s) = gm1 G / (s C_eff),   C_eff = C_GP + (1 - G) Cc + G Ck,
+
+with Cc the cross-coupled Miller capacitor from the far node, Ck the
+capacitor from node A to the OTA cascode source, and C_GP the gates of the
+main device and its copy. The higher poles, estimated from the device
+capacitances, are the node-A pole 1 / (2 pi C_A Rg / 2) near 1.5 MHz, the
+OTA mirror (a pole and a zero at twice its frequency, near 0.5 MHz) and the
+folding nodes above 5 MHz. The zero of Rz and Cc lies near 400 kHz and acts
+in both modes. At ff_085C_1v98_rc_high at 85 C on the
+side that carries I_B - i at full scale, gm1 = 17.6 uS, gm_MPA = 30.4 uS,
+Rg = 15.0 kOhm (G = 0.23) and C_GP = 3.7 pF, and with high capacitors Cc
+is 20.3 pF and Ck about 11 pF. C_eff is then about 22 pF and the crossover
+gm1 G / (2 pi C_eff) about 29 kHz, as the loop bench reads (30 kHz on that
+side, 100 kHz on the other). Without Cc and Ck the same loop crosses at
+155 kHz. A crossover of 80 kHz needs C_eff below about 8 pF, which leaves
+about 5 pF for Cc and Ck together.
+
+The common-mode loop needs far more. Between the dominant pole and the
+node-A pole it crosses at gm1 / (2 pi Cc), about 260 kHz at
+ss_000C_1v62_rc_low (16.0 pF with low capacitors), and node A there carries
+the input gate (about 5.5 pF effective), Ck and the wiring, so its pole
+gm_MPA / (2 pi C_A) lies near 450 kHz and must be cancelled by the Rz
+zero. Both crossovers scale with
+gm1 / C, which changes by a factor of about 1.7 between the two passive
+corners, so the differential loop is slowest at ff_085C_1v98_rc_high while
+the common-mode margin is least at ss_000C_1v62_rc_low.
+
+7.2 Notes
+---------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failure
+     - Cause
+     - Fix
+   * - F32
+     - The single-loop DC gain was 34.2 dB at ss_000C_1v62_rc_low at 85 C
+       and 46.5 dB at 0 C, and the gain there was 31.06 V/V with nominal
+       devices (the design review's X1).
+     - GP sits at AVDD less the Vsg of the main device. The main devices
+       (49 by 10 um) ran in moderate inversion with a Vsg of 1.12 V at
+       4.0 uA, so GP fell to 0.50 V. The OTA output NMOS cascode then had
+       52 mV across it against a saturation voltage of 112 mV, and the OTA
+       gain collapsed.
+     - The main devices and copies are 98 by 5 um, the same area at four
+       times the W/L, in weak inversion. Vsg is 1.015 V at 5 uA, GP sits
+       at 0.605 V at +10 mV and the cascode has 136 mV. The OTA NMOS
+       cascodes are 8 um wide instead of 5, which gives the mirror below
+       them more drain voltage. The DC gain is at least 67.9 dB at every
+       tried corner at 0 and 85 C. Sizes of 98 by 7 um gave 58.4 dB,
+       140 by 7 um 65.9 dB with 64.4 degrees of common-mode margin, and
+       3 um cascodes 63.6 dB with 5.14 uVrms of noise.
+   * - F33
+     - With the main devices in weak inversion the noise rose to
+       5.00 uVrms at ff_085C_1v98_rc_high.
+     - The flicker current of a device in weak inversion rises with its
+       gm, and the share of the main devices and copies went from 3% to 6%
+       of the noise power.
+     - The input pairs are 300 by 10 um (3000 um2) instead of 300 by 8 um,
+       and the wider OTA cascodes of F32 add less noise. The noise is
+       4.80 uVrms there on the schematic. An input pair of 450 by 8 um gave
+       4.68 uVrms but cost 16 degrees of common-mode margin. Twice the
+       width in every VBN device, sinks and mirror included, gave
+       5.06 uVrms, and the input pair's bulk on TAIL 5.13 uVrms.
+   * - F34
+     - The end slope of full scale was 0.91% at ss_000C_1v62_rc_low at
+       85 C with nominal devices.
+     - The copy cascode XMPA2C had 88 mV across it at +10 mV, short of
+       saturation, because VCPC sat only ten units above VCP.
+     - VCPC is fourteen units above VCP. The main devices in weak
+       inversion need less drain voltage than before, so the common-mode
+       margin lost only 0.7 degrees. The end slope is 0.37%. Eighteen
+       units gave 0.34% and lost 2.2 degrees.
+   * - F35
+     - The differential loop crosses over at 30 to 58 kHz, against a
+       target of 80 kHz at every corner. This is still open after three
+       attempts.
+     - The cross-coupled Miller capacitor loads GP by (1 - G) of its
+       value, and the common-mode loop needs all of it at
+       ss_000C_1v62_rc_low (section 7.1).
+     - Three attempts were recorded, each against the design of F32 to
+       F34. (1) Fewer Miller units. Ten gave 37.8 kHz at
+       ff_085C_1v98_rc_high and 64.6 degrees of common-mode margin at
+       ss_000C_1v62_rc_low, eight gave 44.5 kHz and 54.2 degrees. A longer
+       Rz with ten units gave 49.4 degrees. (2) A common-mode path that
+       does not load GP in differential mode: Rg split into eight plus
+       eight units around a midpoint, and 25 kOhm in series with 60 pF
+       from the midpoint to AVSS, which carries no current at DC. Without a
+       Miller capacitor the differential loop crossed at 155 to 213 kHz,
+       but the common-mode loop was unstable (-43 degrees), because the
+       path keeps node A at about 56 kOhm in common mode and its pole falls
+       near the crossover. With four Miller units the common-mode margin
+       was 30 to 42 degrees. (3) The cascode-node capacitor moved from node
+       A to the midpoint of Rg, where it carries no differential signal.
+       With twelve Miller units the margin fell from 67.4 to 63.8 degrees
+       and the crossover rose only from 32.2 to 33.1 kHz, and with fewer
+       Miller units and more cascode-node units the margin fell to 48 to
+       54 degrees. None was kept.
+   * - F36
+     - With the clamp and READY counts cut from 30 and 12 to 27 and 10
+       clocks, so that READY rises within 45 us of EN, OUT at READY is
+       0.29% from its final value at ff_085C_1v98_rc_high, against 0.01%
+       or less at the other corners. After the AVDD ramp it is about 2%
+       there.
+     - At that corner the differential loop settles with a time constant
+       of about 5 us after the common-mode wake-up ends. The wake-up
+       itself ends late there, because node A overshoots to 1.31 V and
+       then falls at the Miller slew rate of the OTA, about 0.05 V/us.
+     - The counts are kept, so READY rises at 44.3 us at ss_000C_1v62.
+       With 30 and 12 clocks the reading at READY was 0.097% and the ramp
+       reading 0.77%, with READY at 49.3 us. The error at READY depends on
+       the sum of the two counts alone.
+
+8 Design targets not reached
 ============================
 
 Beyond the limits of the specification, the five-corner closure aimed at

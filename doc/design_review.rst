@@ -128,7 +128,7 @@ Each buffer is a two-stage amplifier, the folded-cascode OTA and the PMOS
 main device, with node A as its output. In common mode node A carries only
 capacitance, so the loop is compensated as a Miller amplifier. The
 compensation is split in two parts. A Miller capacitor of about 18 pF runs
-through Rz (about 67 kOhm) to the gate net, and a second capacitor of about
+through Rz (about 60 kOhm) to the gate net, and a second capacitor of about
 10 pF runs from node A to the source of the OTA output cascode (port CMP).
 The Tian probe sits between the OTA output GP_O and GP_G, so it breaks the
 buffer loop with its compensation in place.
@@ -136,10 +136,11 @@ buffer loop with its compensation in place.
 The Miller capacitors are cross-coupled. The one that ends on GP_G starts
 at node B, and the one that ends on GN_G at node A. In common mode A and B
 move together, so this is plain Miller compensation. In differential mode
-node A sits on Rg / 2 and the main device gains only about 0.25, so the far
-node moves against GP and the capacitor loads GP by about (1 - G) instead
-of (1 + G) times its value. The part at the cascode source carries current
-into GP in common mode but adds little to GP in differential mode. Together
+node A sits on Rg / 2 and the main device gains only G = 0.2 to 0.4, so the
+far node moves against GP and the capacitor loads GP by about (1 - G)
+instead of (1 + G) times its value. Section 7.1 of the design failure
+notes gives the poles of both loops. The part at the cascode source carries
+current into GP in common mode but adds little to GP in differential mode. Together
 they let the common-mode loop keep its margin with low passives while the
 differential loop settles before READY with high passives (design failure
 notes F16 and F20). The price is a slow differential tail after a
@@ -151,7 +152,8 @@ power-down, and a follower from VBP holds the folding nodes up until the
 folding sources conduct (note F18). The folding current of each OTA
 (1.88 uA) exceeds its tail current (1.5 uA), so the folding node does not
 collapse while the loops slew under the clamp (note F3). The clamp is held
-for 30 clocks after BIAS_OK and READY follows 12 clocks after the release.
+for 28 clocks after BIAS_OK and READY follows 12 clocks after the release
+(note F36).
 
 The figures of the loops, the wake-up and the common-mode step at every
 corner are in the results table of the README. Rows that are still missed

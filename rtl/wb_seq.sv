@@ -6,8 +6,8 @@
 
 module wb_seq #(
     parameter int N_OFF   = 4,
-    parameter int N_CLAMP = 27,
-    parameter int N_READY = 10
+    parameter int N_CLAMP = 28,
+    parameter int N_READY = 12
 ) (
     input  logic CLK,
     input  logic RST_N,

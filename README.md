@@ -115,7 +115,7 @@ benches/wb_seq_tb.sv runs rtl/wb_seq.sv in Icarus against a reference model of i
 
 | Case | Checked |
 |---|---|
-| wake-up | BIAS_EN two edges after EN is sampled, CLAMP released N_CLAMP = 30 edges after BIAS_OK is synchronised, READY N_READY = 12 edges later |
+| wake-up | BIAS_EN two edges after EN is sampled, CLAMP released N_CLAMP = 28 edges after BIAS_OK is synchronised, READY N_READY = 12 edges later |
 | EN falls in OFF, BIAS, SETTLE and READY | OFF is held N_OFF = 4 cycles, and READY falls one edge before CLAMP rises |
 | EN back with BIAS_OK still high | the clamp count runs from the entry into BIAS |
 | EN pulses shorter than a clock | no effect unless an edge samples the pulse, then one cycle of BIAS |
