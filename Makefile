@@ -91,8 +91,10 @@ plots: netlist rtl $(GDS)
 	  --corner tt_027C_1v80,ss_000C_1v62_rc_low
 	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr_nominal \
 	  --corner tt_027C_1v80,ff_085C_1v98 --samples 0
-	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr \
-	  --corner tt_027C_1v80,ff_085C_1v98 --samples 3
+	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr_tt_027C_1v80 \
+	  --corner tt_027C_1v80 --at temp=27 --samples 3
+	$(SIGNOFF) sim $(CONFIG) cmrr -j 1 --out $(PLOTS)/cmrr_ff_085C_1v98 \
+	  --corner ff_085C_1v98 --at temp=85 --samples 3
 	$(PYTHON) doc/plots/plot.py --runs $(PLOTS) --out doc
 
 # ----------------------------------------------------------------------------

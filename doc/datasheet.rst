@@ -183,19 +183,19 @@ core.
      - Value
      - Condition
    * - integral nonlinearity, end-point line
-     - 0.0070%
+     - 0.0071%
      - ±10 mV, of the 0.64 V span
    * - integral nonlinearity, best-fit line
-     - 0.0046%
+     - 0.0068%
      - ±10 mV, of the 0.64 V span
    * - integral nonlinearity, end-point line
-     - 0.029%
+     - 0.024%
      - ±12 mV, of the 0.64 V span
    * - input-referred noise
-     - 2.19 uVrms
+     - 2.17 uVrms
      - 0.1 Hz to 10 Hz, 5 kOhm bridge arms
    * - input-referred noise
-     - 4.24 uVrms
+     - 4.18 uVrms
      - 1 Hz to 1 kHz, 5 kOhm bridge arms
 
 4 Typical curves
@@ -226,8 +226,8 @@ each corner.
    channel bench at tt_027C_1v80 and ss_000C_1v62.
 
 The lower panel gives OUT − VREF from its final value, and the shaded band
-is 0.5% of the final step, which OUT enters 39.2 us after EN at
-tt_027C_1v80 and 48.5 us after EN at ss_000C_1v62.
+is 0.5% of the final step, which OUT enters 36.6 us after EN at
+tt_027C_1v80 and 38.1 us after EN at ss_000C_1v62.
 
 .. figure:: typical_loop_gain.png
    :width: 100%
@@ -237,7 +237,7 @@ tt_027C_1v80 and 48.5 us after EN at ss_000C_1v62.
 
 Each panel shows the input and side with the lowest margin of -5, 0 and
 +5 mV, and the bar at the unity-gain frequency marks the phase margin
-(72.0 and 62.8 degrees in common mode, 89.6 and 87.0 degrees in
+(72.0 and 64.4 degrees in common mode, 87.1 and 83.2 degrees in
 differential mode). The differential loop gain has a second bump near
 600 kHz, where its phase is close to a whole turn. Such a bump can lift the
 loop gain back over 0 dB in some cases, so the loop bench takes the margin
@@ -250,9 +250,9 @@ at every unity-gain crossing, not only at the first.
    ff_085C_1v98, nominal devices and mismatch samples 1 to 3.
 
 With nominal devices the CMRR at 50 Hz is 124 dB, and it falls at 20 dB a
-decade. The mismatch samples are flat up to a few hundred hertz, at 84 to
-97 dB at tt_027C_1v80 and 83 to 106 dB at ff_085C_1v98, so mismatch sets the
-figure at 50 Hz.
+decade. The mismatch samples, run at each corner's own temperature, are
+flat up to a few hundred hertz, at 94 to 100 dB at tt_027C_1v80 and 89 to
+105 dB at ff_085C_1v98, so mismatch sets the figure at 50 Hz.
 
 .. figure:: model_transfer.png
    :width: 100%
@@ -274,8 +274,8 @@ The drawn core is shown below with its metal, via and MIM layers.
    Figure 6. Layout of wb_core, drawn by layout/wb_core.py and pictured
    by layout/plot.py.
 
-The core measures 213.0 um by 321.4 um, an area of 68,450 um² by the LVS
-figure, and carries 7.5 pF of extracted wiring capacitance (the sum of the
+The core measures 241.8 um by 324.4 um, an area of 78,444 um² by the LVS
+figure, and carries 7.8 pF of extracted wiring capacitance (the sum of the
 capacitors in ``signoff extract``'s netlist of 2026-12-25). It passes the
 kit's KLayout DRC deck, Magic's full rules and netgen LVS under
 ``signoff run`` on its own configuration. wb_bias, the shifters and the
@@ -339,7 +339,7 @@ The counts and the measured timing are given in the following table.
      -
      -
    * - BIAS_OK synchronised to CLAMP release, N_CLAMP
-     - 30 clocks
+     - 28 clocks
      -
      -
      -
@@ -350,13 +350,13 @@ The counts and the measured timing are given in the following table.
      -
    * - EN rising to CLAMP release
      -
-     - 36.3 us
-     - 37.3 us
+     - 34.3 us
+     - 35.3 us
      -
    * - EN rising to READY
      -
-     - 48.3 us
-     - 49.3 us
+     - 46.3 us
+     - 47.3 us
      - 50 us
    * - READY falling to the clamp engaged
      - 1 clock

@@ -253,11 +253,12 @@ operating-point probes added to plain ngspice runs of the decks that
        still 25 to 50 mV short of saturation there, because the VCPC shift
        is only 127 to 141 mV at 85 C.
      - medium
-     - Not fixed. A larger shift takes the common-mode margin at
-       ss_000C_1v62_rc_low below 60 degrees and slows the reading at READY
-       at ff_085C_1v98_rc_high (note F24). Listed in signoff/pending.
-     - ``make crossings`` (gain bench with samples at the hot 1.62 V
-       crossings)
+     - Fixed in the rework of section 5 (X1). VCPC sits fourteen units
+       above VCP, which the main devices in weak inversion leave room for
+       (design failure note F34).
+     - project rows full_scale_fit (every corner at 0 and 85 C) and
+       full_scale_fit_low_supply (ff_085C_1v98 at 1.62 V, 0 and 85 C);
+       ``make crossings``
    * - W2
      - Gain bench with 20 samples at ss_000C_1v62_rc_low at 85 C. The gain
        (3 sigma) was 30.83 V/V against the limit of 31.04 V/V, and the end
@@ -266,9 +267,10 @@ operating-point probes added to plain ngspice runs of the decks that
        cause. At mid-scale the OTA output NMOS cascode (gate VCN, drain
        GP_O) sat 56 mV inside triode there, which cuts the loop gain.
      - serious
-     - Not fixed. The crossing was in no list of corners or crossings, and
-       it was added to ``make crossings``. Listed in signoff/pending.
-     - ``make crossings`` (crossing ss hot low passives)
+     - Fixed in the rework of section 5 (X1), with the main devices in
+       weak inversion (design failure note F32).
+     - the gain and CMRR rows of the lock, which now run at 0 and 85 C at
+       every corner; ``make crossings``
    * - W3
      - The core area, the absence of VCPC in the documents and note F23,
        which still said that no fix was in the design.
@@ -286,3 +288,59 @@ AVDD within 0.1 mV in power-down. Power-down current (3.07 nA), supply
 current (23.32 uA), bias start-up from a steady and a ramped AVDD, the
 common-mode margin (62.8 degrees at ss_000C_1v62_rc_low) and the CMRR
 (83.4 dB worst of 20 samples) were unchanged or met.
+
+5 Review of the drawn core
+==========================
+
+A review of the CI run of 27746e4 found three faults of margin, named X1 to
+X3 below. The buffer loops were then reworked (design failure notes F32 to
+F36). Each finding is listed in the following table with its fix and the
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - Loop bench at ss_000C_1v62_rc_low. The single-loop DC gain was
+       51 dB, and 34 dB at 85 C, where the gain with 20 samples was 30.9
+       to 31.4 V/V against the specification's 31.04 V/V. The OTA output
+       NMOS cascode had left saturation with the bias current of low
+       resistors at 1.62 V.
+     - serious
+     - The main devices and copies are 98 by 5 um in weak inversion, so GP
+       sits about 0.1 V higher. The OTA NMOS cascodes are 8 um wide and
+       VCPC is fourteen units above VCP. The input pair is 3000 um2, which
+       keeps the noise within its limit (notes F32 to F34).
+     - the lock's gain and CMRR rows at 0 and 85 C at every corner; loop
+       bench (dc_gain_p_db and dc_gain_n_db, printed); project rows
+       full_scale_fit and full_scale_fit_low_supply
+   * - X2
+     - Channel bench. OUT was 0.44% short of its final value at READY at
+       ss_000C_1v62 and 0.42% at ff_085C_1v98_rc_high, and READY rose
+       49.3 us after EN. The differential loop crossed over near 30 kHz.
+     - serious
+     - Partly fixed. With the changes of X1 the reading at READY is within
+       0.05% at four corners. The differential crossover is still 30 to
+       60 kHz, because the common-mode loop needs the whole Miller
+       capacitor with low passives. Three other compensations were tried
+       and not kept (note F35). The counts are 28 and 12 clocks, which
+       leaves 0.24% at ff_085C_1v98_rc_high with READY 47.3 us after EN
+       (note F36).
+     - loop bench (f_cross_cm_hz and f_cross_dm_hz, printed); channel
+       bench (wake_time, ready_settled, ready_time)
+   * - X3
+     - The common-mode step (cm_step, cm_recover) and the reading after an
+       AVDD ramp (ramp_ready_valid) are missed after three recorded
+       attempts each (notes F17 and F21).
+     - decision
+     - The rows keep their limits and carry out_of_reach with the records
+       of their attempts in doc/attempts. They were measured again on the
+       reworked design and stay printed as unmet with their figures in
+       signoff/pending.
+     - cmstep bench (cm_step, cm_recover); ramp bench (ramp_ready_valid)

@@ -24,6 +24,7 @@ NOISE_CORNERS = ["tt_027C_1v80", "ff_085C_1v98_rc_high"]
 WAKE_CORNERS  = ["tt_027C_1v80", "ss_000C_1v62"]
 LOOP_CORNERS  = ["tt_027C_1v80", "ss_000C_1v62_rc_low"]
 CMRR_CORNERS  = ["tt_027C_1v80", "ff_085C_1v98"]
+CORNER_TEMP   = {"tt_027C_1v80": 27, "ff_085C_1v98": 85}
 CMRR_SAMPLES  = 3
 
 COLORS = {
@@ -231,7 +232,10 @@ def plot_cmrr(runs, out):
     for corner in CMRR_CORNERS:
         color = COLORS[corner]
         runs_of_corner = [("cmrr_nominal", corner, "nominal devices", 2.0, "--")]
-        runs_of_corner += [("cmrr", f"{corner}_sample_{sample}", f"sample {sample}", 1.0, "-")
+        # The cmrr row runs at two temperatures, so the samples were run at
+        # the corner's own temperature and their folders carry it.
+        temp = f"{CORNER_TEMP[corner]:.1f}"
+        runs_of_corner += [(f"cmrr_{corner}", f"{corner}_temp_{temp}_sample_{sample}", f"sample {sample}", 1.0, "-")
                            for sample in range(1, CMRR_SAMPLES + 1)]
         for out_name, folder_name, name, width, style in runs_of_corner:
             folder = run_folder(runs, "cmrr", folder_name, out_name)

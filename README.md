@@ -36,33 +36,35 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below gives the rows of the specification, from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone at commit 0aa8b84, 423 s, which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN). Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
+The table below gives the rows of the specification, from RUN_NAME. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, at 0 and 85 C where the row asks for both, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | supply_current | at most 24 uA | 23.32 uA | tt_027C_1v80 | extracted | met |
 | powerdown_current | at most 200 nA | 3.07 nA | ff_085C_1v98 | extracted | met |
-| wake_time | at most 50 us | 48.52 us | ss_000C_1v62 | extracted | met |
-| gain (3 sigma of 20 samples) | 31.04 to 32.96 V/V | 31.59 V/V | ss_000C_1v62_rc_low | extracted | met |
-| cmrr (20 samples) | at least 70 dB | 83.4 dB | ff_085C_1v98 | extracted | met |
-| noise | at most 5 uVrms | 4.93 uVrms | ff_085C_1v98_rc_high | extracted | met |
-| phase_margin_p, _n, _cm, _dm | at least 60 deg | 87.5, 90.5, 62.8, 87.0 deg | ss_000C_1v62_rc_low | extracted | met |
-| cmrr_stretch, noise_stretch | at least 90 dB, at most 3 uVrms | 83.4 dB, 4.93 uVrms | as above | extracted | missed (stretch) |
-| function_typical, function | 31.04 to 32.96 V/V | 31.96 V/V, 31.81 V/V | tt_027C_1v80, ss_000C_1v62_rc_low | extracted | met |
+| wake_time | at most 50 us | 40.54 us | ff_085C_1v98_rc_high | extracted | met |
+| gain (3 sigma of 20 samples, 0 and 85 C) | 31.04 to 32.96 V/V | 31.51 to 32.44 V/V | ff_085C_1v98_rc_high and ss_000C_1v62 at 0 C | extracted | met |
+| cmrr (20 samples, 0 and 85 C) | at least 70 dB | 81.1 dB | ss_000C_1v62_rc_low at 85 C | extracted | met |
+| noise | at most 5 uVrms | 4.79 uVrms | ff_085C_1v98_rc_high | extracted | met |
+| phase_margin_p, _n, _cm, _dm | at least 60 deg | 86.1, 86.8, 64.4, 83.2 deg | ss_000C_1v62_rc_low | extracted | met |
+| cmrr_stretch, noise_stretch | at least 90 dB, at most 3 uVrms | 81.1 dB, 4.79 uVrms | as above | extracted | missed (stretch) |
+| function_typical, function | 31.04 to 32.96 V/V | 32.00 V/V, 31.93 V/V | tt_027C_1v80, ff_085C_1v98_rc_high | extracted | met |
 | bias_startup_enable, _ramp | at least 0.1 uA | 0.396 uA, 0.395 uA | ss_000C_1v62 | extracted | met |
-| model_gain | -2 to 2 % | 0.019 % | ss_000C_1v62_rc_low | model against extracted | met |
-| logic_bench, logic_reset | 0 | 0 of 11,298 checks, 0 of 306 samples | one run | RTL in Icarus | met |
+| model_gain | -2 to 2 % | 0.014 % | ss_000C_1v62_rc_low | model against extracted | met |
+| logic_bench, logic_reset | 0 | 0 of 11,266 checks, 0 of 306 samples | one run | RTL in Icarus | met |
 | flow_drc | 0 | 0 | one run | routed sequencer | met |
 | flow_setup_slow, _fast | at least 0 ns | 9.38 ns, 9.81 ns | one run | routed sequencer | met |
-| flow_hold_slow, _fast | at least 0 ns | 0.326 ns, 0.158 ns | one run | routed sequencer | met |
+| flow_hold_slow, _fast | at least 0 ns | 0.343 ns, 0.157 ns | one run | routed sequencer | met |
 
-Three of the project's own rows are missed and stand in signoff/pending: the common-mode step on the bridge (cm_step, 28.4 mV against 3.2 mV), its recovery (cm_recover, 14.3 us against 10 us) and the reading at READY after an AVDD ramp (ramp_ready_valid, 0.85 % against 0.5 % at ff_085C_1v98_rc_high). Each has three attempts recorded in doc/design_failures.rst. The other project rows are met, among them ready_time (49.26 us), ready_settled (0.45 %), reading_hold (1.00 us), full_scale_fit (0.28 % worst of 100 samples) and model_fit_gain (31.81 V/V). The five planted faults of signoff/wickbridge.toml and the two of signoff/wb_core.toml are caught.
+The buffers were reworked in this revision. The main devices run in weak inversion, so the OTA output keeps its headroom at 1.62 V with the bias current of low resistors, and the single-loop DC gain is at least 68.2 dB at every corner at 0 and 85 C (loop bench, `signoff sim` with `--at temp=0,85` on the same design at commit 37e84ef). The differential loop still crosses over at 29 to 52 kHz, so READY rises 47.3 us after EN at the latest and OUT is then within 0.24 % of its final value at ff_085C_1v98_rc_high and within 0.05 % at the other corners. doc/design_failures.rst, sections 7 and 8, gives the analysis, the attempts and the design targets that were not reached.
 
-At the crossings between the corners (`make crossings`, doc/crossings.rst) two results miss. At ss_000C_1v62_rc_low at 85 C the gain is 30.83 V/V at 3 sigma, below the specification's 31.04 V/V, and hot at 1.62 V the end slope of full scale reaches 1.71 % and 2.16 % in some mismatch samples. Both stand in signoff/pending, and doc/design_review.rst, section 4, gives their causes.
+Three of the project's own rows are missed and stand in signoff/pending, each with out_of_reach and the records of its three attempts in doc/attempts: the common-mode step on the bridge (cm_step, 40.7 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.3 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.55 % against 0.5 % at ff_085C_1v98_rc_high). The other project rows are met, among them ready_time (47.26 us), ready_settled (0.24 %), reading_hold (1.00 us), full_scale_fit (0.60 % worst of 200 samples), full_scale_fit_low_supply (0.29 %) and model_fit_gain (31.98 V/V). The five planted faults of signoff/wickbridge.toml and the two of signoff/wb_core.toml are caught.
 
-The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner, its mean lies between -48 and -27 uV, its standard deviation between 232 and 302 uV, and the samples lie between -654 and 769 uV.
+CROSSINGS_TEXT
 
-The Verilog-A model (model/wb_channel.va) is fitted at every corner from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 213.0 um by 321.4 um, an area of 68,450 um2 by the LVS figure, with 7.5 pF of extracted wiring capacitance.
+The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner at 0 and 85 C, its mean lies between -50 and -38 uV, its standard deviation between 275 and 348 uV, and the samples lie between -616 and 486 uV.
+
+The Verilog-A model (model/wb_channel.va) is fitted at every corner from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 241.8 um by 324.4 um, an area of 78,444 um2 by the LVS figure, with 7.8 pF of extracted wiring capacitance.
 
 ## 3 Pins
 
@@ -144,4 +146,4 @@ flow/flow.sh takes wb_seq through the stock ORFS flow on sky130hd into a build f
 
 ## 6 Repository
 
-The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the script of the typical curves) and tests/ (unit tests, cases/, faults/).
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the script of the typical curves and doc/attempts/ the records of the attempts that the out-of-reach rows name) and tests/ (unit tests, cases/, faults/).
