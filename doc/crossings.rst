@@ -58,13 +58,11 @@ listed in the following table.
 2 Results
 =========
 
-The figures of the runs of 2026-12-25 on the design with the core cascode
-line VCPC are given in the following table. The crossing ss hot low
-passives and the runs with samples were added after a review of that line
-(wickbridge design review, section 4), and they were run with the same
-commands as ``make crossings`` after the other six crossings (15.4 minutes
-for those six, 4.3 minutes for the rest). Phase margin is the lowest of the four loop figures, which was the
-common-mode one at every crossing. Supply current is the enabled AVDD
+The figures of the ``make crossings`` run of 2026-12-25 on the reworked
+buffers (main devices in weak inversion, the design of commit 37e84ef) are given
+in the following table. The run took 35.2 minutes while other jobs shared
+the machine. Phase margin is the lowest of the four loop figures, which was
+the common-mode one at every crossing. Supply current is the enabled AVDD
 current of the supply bench.
 
 .. list-table::
@@ -82,82 +80,85 @@ current of the supply bench.
      - Supply (uA)
      - Step (mV, us)
    * - ff hot low
-     - 68.8
+     - 71.2
      - 0.626
-     - 4.54
-     - 39.0 / 48.3
-     - 0.05
-     - 31.77
-     - 0.84
-     - 29.0
-     - 18.8, 10.0
-   * - ss hot
-     - 78.9
-     - 0.498
-     - 4.75
-     - 47.4 / 49.3
-     - 0.38
-     - 31.90
-     - 0.43
-     - 23.8
-     - 20.6, 13.4
-   * - ss hot low passives
-     - 68.9
-     - 0.666
      - 4.43
-     - 39.7 / 49.3
-     - 0.01
-     - **31.09**
-     - **1.24**
-     - 31.6
-     - 13.5, 9.6
-   * - tt low passives
-     - 66.2
-     - 0.579
-     - 4.09
-     - 38.4 / 48.3
-     - 0.02
+     - 36.4 / 46.3
+     - 0.03
+     - 31.97
+     - 0.17
+     - 29.0
+     - 27.5, 10.3
+   * - ss hot
+     - 79.6
+     - 0.498
+     - 4.68
+     - 38.1 / 47.3
+     - 0.05
      - 31.98
-     - 0.07
+     - 0.10
+     - 23.8
+     - 29.0, 14.1
+   * - ss hot low passives
+     - 71.4
+     - 0.667
+     - 4.35
+     - 37.3 / 47.3
+     - 0.02
+     - 31.96
+     - 0.37
+     - 31.6
+     - 25.1, 9.1
+   * - tt low passives
+     - 66.9
+     - 0.579
+     - 4.02
+     - 36.2 / 46.3
+     - 0.02
+     - 31.99
+     - 0.06
      - 27.4
-     - 22.4, 9.5
+     - 31.6, 9.7
    * - tt high passives
-     - 77.0
+     - 76.6
      - 0.432
-     - 4.38
-     - 45.3 / 48.3
-     - 0.32
+     - 4.31
+     - 37.0 / 46.3
+     - 0.04
      - 31.98
      - 0.06
      - 20.5
-     - 25.5, 14.1
+     - 35.9, 15.0
    * - AVDD high
-     - 72.5
+     - 72.2
      - 0.411
-     - 4.15
-     - 41.3 / 47.3
-     - 0.21
-     - 31.98
+     - 4.10
+     - 36.7 / 45.3
+     - 0.09
+     - 31.99
      - 0.05
      - 19.9
-     - 27.2, 13.8
+     - 38.5, 14.5
    * - DVDD high
      - not run
      - not run
-     - 4.16
-     - 48.5 / 49.3
-     - 0.45
-     - 31.97
-     - 0.08
+     - 4.10
+     - 38.1 / 47.3
+     - 0.05
+     - 31.99
+     - 0.05
      - 18.7
-     - 28.4, 14.3
+     - 40.7, 15.1
 
 Every block worked at every crossing. BIAS_OK read at most 3.4 mV with
 AVDD at 0 V (row ok_unpowered), power-down current stayed below 3 nA, and
 the phase margins, noise, wake time, READY time and the reading at READY
-met their limits.
+met their limits. The single-loop DC gain of the loop bench was at least
+68.2 dB (ss hot low passives) and the differential crossover 31 to 52 kHz.
 
-The gain bench with samples gave the figures in the following table.
+The gain bench with samples gave the figures in the following table. The
+gain rows now run at 0 and 85 C, so at ff hot low the samples ran at both
+temperatures with 1.62 V, and at the two ss crossings at 85 C.
 
 .. list-table::
    :header-rows: 1
@@ -168,31 +169,22 @@ The gain bench with samples gave the figures in the following table.
      - End slope, worst sample (%)
      - Samples over 1%
    * - ff hot low
-     - 31.54
-     - **1.71**
-     - 2
+     - 31.53
+     - 0.29
+     - 0
    * - ss hot
-     - 31.68
-     - 0.99
+     - 31.61
+     - 0.17
      - 0
    * - ss hot low passives
-     - **30.83**
-     - **2.16**
-     - 15
+     - 31.61
+     - 0.60
+     - 0
 
-Four results miss a row there.
+Two results miss a row there, as they do at the signed-off corners.
 
-- At ss hot low passives the gain is 31.09 V/V with nominal devices and
-  30.83 V/V at 3 sigma, below the specification's 31.04 V/V. The OTA
-  output NMOS cascode (gate VCN, drain GP_O) sits 56 mV inside triode at
-  mid-scale there, because the highest bias current and the lowest supply
-  leave GP_O too little room. This is finding W2 of the design review.
-- Hot at 1.62 V the end slope of full scale (row full_scale_fit, at most
-  1%) is met with nominal devices but missed in 2 of 20 samples at ff hot
-  low (1.71%) and in 15 of 20 at ss hot low passives (2.16%). The copy
-  cascode XMPA2C is still short of saturation at +12 mV there (finding W1).
-- The common-mode step and its recovery (rows cm_step and cm_recover) miss
-  as they do at the signed-off corners (design failure notes F17 and F21).
+- The common-mode step and its recovery (rows cm_step and cm_recover),
+  which carry out_of_reach (design failure notes F17 and F21).
 - The supply current follows I_REF, which follows 1/R and rises with
   temperature. It reaches 27.4 uA with low passives at tt_027C_1v80,
   29.0 uA at ff_085C_1v98 and 1.62 V and 31.6 uA at ss hot low passives.
@@ -200,6 +192,9 @@ Four results miss a row there.
   where it is met, so the supply figures are given here and are not listed
   as pending.
 
-The first two are listed in signoff/pending. Before the core cascode line
-VCPC (design failure note F23), the nominal end slope was 2.37% at ff hot
-low and 2.23% at ss hot.
+The two misses of the previous run, the gain at ss hot low passives
+(30.83 V/V at 3 sigma) and the end slope hot at 1.62 V (1.71% and 2.16%),
+are mended by the rework (wickbridge design review, section 5, X1), and each case is
+kept as a row: the lock's gain row runs at 0 and 85 C, and the project rows
+full_scale_fit and full_scale_fit_low_supply cover the end slope hot and
+cold and at 1.62 V with fast devices.

@@ -36,7 +36,7 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below gives the rows of the specification, from RUN_NAME. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, at 0 and 85 C where the row asks for both, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
+The table below gives the rows of the specification, from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone at commit 893613d, 907 s, of which make check took 905 s, which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN with the three out-of-reach rows as its only open items). The release runs that followed in the same clone repeated every figure. Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, at 0 and 85 C where the row asks for both, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters and the clamp from their schematics with estimated wire loads. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -60,7 +60,7 @@ The buffers were reworked in this revision. The main devices run in weak inversi
 
 Three of the project's own rows are missed and stand in signoff/pending, each with out_of_reach and the records of its three attempts in doc/attempts: the common-mode step on the bridge (cm_step, 40.7 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.3 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.55 % against 0.5 % at ff_085C_1v98_rc_high). The other project rows are met, among them ready_time (47.26 us), ready_settled (0.24 %), reading_hold (1.00 us), full_scale_fit (0.60 % worst of 200 samples), full_scale_fit_low_supply (0.29 %) and model_fit_gain (31.98 V/V). The five planted faults of signoff/wickbridge.toml and the two of signoff/wb_core.toml are caught.
 
-CROSSINGS_TEXT
+At the crossings between the corners (`make crossings`, doc/crossings.rst) every block works and every row is met except the out-of-reach common-mode step and recovery. The two misses of the previous revision, the gain at ss_000C_1v62_rc_low at 85 C and the end slope hot at 1.62 V, are mended and kept as rows, so the crossing rows have left signoff/pending.
 
 The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner at 0 and 85 C, its mean lies between -50 and -38 uV, its standard deviation between 275 and 348 uV, and the samples lie between -616 and 486 uV.
 
@@ -84,7 +84,7 @@ The macro pins are listed below.
 
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 at commit 893613d ended SIGNOFF PASS for wb_core and SIGNOFF OPEN for wickbridge, whose only open items are the rows cm_step, cm_recover and ramp_ready_valid, so the channel is not signed off.
 
 Two commands do all the set-up on a fresh machine.
 
