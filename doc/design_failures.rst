@@ -430,6 +430,22 @@ decks, and while the typical curves were drawn.
      - The loop bench takes the margin at every unity crossing. Its unit
        test has a stub with a resonant side path whose third crossing is
        the worst.
+   * - F37
+     - ``make plots`` stopped with "no run in
+       build/plots/cmrr/spec/cmrr/tt_027C_1v80_sample_1".
+     - The cmrr row of the lock now runs at 0 and 85 C, so ``signoff sim``
+       ran the samples at both temperatures and named their folders with
+       the temperature.
+     - ``make plots`` runs the samples of each corner at its own
+       temperature into a folder of its own, and doc/plots/plot.py reads
+       them from there.
+   * - F38
+     - The first ``out_of_reach`` lists of the rows cm_step, cm_recover and
+       ramp_ready_valid stopped those rows with "there is no file".
+     - signoff reads each entry as the path of a record of one attempt,
+       and the entries were sentences.
+     - Each attempt has a short record in doc/attempts, and the rows name
+       those files.
 
 7 Buffer headroom and the differential loop
 ===========================================
