@@ -42,7 +42,7 @@ set wr_vecnames
 * Configurations: P alone, N alone, both in phase, both in antiphase
 * ----------------------------------------------------------------------------
 set names = ( pm_p_deg pm_n_deg pm_cm_deg pm_dm_deg )
-set gains = ( dc_gain_p_db dc_gain_n_db none none )
+set gains = ( dc_gain_p_db dc_gain_n_db )
 set speeds = ( f_cross_p_hz f_cross_n_hz f_cross_cm_hz f_cross_dm_hz )
 set modes = ( p n cm dm )
 set sides = ( p n )

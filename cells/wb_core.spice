@@ -72,7 +72,8 @@ XCKN9  B    CMP_N sky130_fd_pr__cap_mim_m3_1 W={core_w_ck} L={core_l_ck}
 * ----------------------------------------------------------------------------
 * Main devices and copies
 * ----------------------------------------------------------------------------
-* moderate inversion for headroom, area set by their flicker current
+* Weak inversion keeps Vsg low, so GP stays above the OTA output stack at
+* 1.62 V with the current of low resistors. The area is set by flicker noise.
 XMPA   XA   GP_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
 + ad={core_w_mp*0.29} as={core_w_mp*0.29} pd={2*core_w_mp+0.58} ps={2*core_w_mp+0.58}
 XMPA2  XA2  GP_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
