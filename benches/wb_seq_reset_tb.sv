@@ -14,22 +14,26 @@ module wb_seq_reset_tb;
     // Inputs unknown or undriven until the reset is released
     // ------------------------------------------------------------------------
 
-    logic CLK     = 1'bx;
-    logic RST_N;
-    logic EN      = 1'bx;
-    logic BIAS_OK = 1'bz;
-    logic BIAS_EN;
-    logic CLAMP;
-    logic READY;
+    logic       CLK     = 1'bx;
+    logic       RST_N;
+    logic       EN      = 1'bx;
+    logic       BIAS_OK = 1'bz;
+    logic [1:0] GAIN    = 2'bxx;
+    logic       BIAS_EN;
+    logic       CLAMP;
+    logic       READY;
+    logic [1:0] GAIN_SEL;
 
     wb_seq dut (
-        .CLK     (CLK),
-        .RST_N   (RST_N),
-        .EN      (EN),
-        .BIAS_OK (BIAS_OK),
-        .BIAS_EN (BIAS_EN),
-        .CLAMP   (CLAMP),
-        .READY   (READY)
+        .CLK      (CLK),
+        .RST_N    (RST_N),
+        .EN       (EN),
+        .BIAS_OK  (BIAS_OK),
+        .GAIN     (GAIN),
+        .BIAS_EN  (BIAS_EN),
+        .CLAMP    (CLAMP),
+        .READY    (READY),
+        .GAIN_SEL (GAIN_SEL)
     );
 
     // ------------------------------------------------------------------------
@@ -41,9 +45,10 @@ module wb_seq_reset_tb;
 
     function automatic void sample(input string when);
         samples = samples + 1;
-        if ((^{BIAS_EN, CLAMP, READY}) === 1'bx) begin
+        if ((^{BIAS_EN, CLAMP, READY, GAIN_SEL}) === 1'bx) begin
             unknown_outputs = unknown_outputs + 1;
-            $display("FAIL %s at %0.3f ns: {BIAS_EN,CLAMP,READY} = %b", when, $realtime, {BIAS_EN, CLAMP, READY});
+            $display("FAIL %s at %0.3f ns: {BIAS_EN,CLAMP,READY,GAIN_SEL} = %b",
+                     when, $realtime, {BIAS_EN, CLAMP, READY, GAIN_SEL});
         end
     endfunction
 
@@ -51,8 +56,9 @@ module wb_seq_reset_tb;
     // Sequence
     // ------------------------------------------------------------------------
     // The clock stays unknown for the first 300 ns and then runs while the
-    // reset is still held. After release, EN wakes the channel and the bias
-    // answers two cycles after BIAS_EN, so every state is passed through.
+    // reset is still held. After release, EN wakes the channel at gain 64
+    // and the bias answers two cycles after BIAS_EN, so every state is passed
+    // through.
 
     // A declaration value raises no event, so the reset is driven from an
     // initial block for the flops to see its falling edge at time zero.
@@ -70,6 +76,7 @@ module wb_seq_reset_tb;
 
         EN      = 1'b0;
         BIAS_OK = 1'b0;
+        GAIN    = 2'b01;
         #(PERIOD / 4);
         RST_N = 1'b1;
 
