@@ -5,12 +5,13 @@
 * (make rtl). signoff replaces $ROOT with the project root, because ngspice
 * runs in its own folder and the path must be absolute.
 
-.subckt wb_channel AVDD AVSS DVDD INP INN OUT VREF EN CLK RST_N READY
+.subckt wb_channel AVDD AVSS DVDD INP INN OUT VREF EN CLK RST_N READY GAIN1 GAIN0
 
 * ----------------------------------------------------------------------------
 * Analog level
 * ----------------------------------------------------------------------------
-Xanalog AVDD AVSS DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D wb_analog
+Xanalog AVDD AVSS DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D GAIN_SEL1_D GAIN_SEL0_D
++       wb_analog
 
 * ----------------------------------------------------------------------------
 * Sequencer
@@ -18,12 +19,14 @@ Xanalog AVDD AVSS DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D wb_analog
 * The first node of each list is the most significant bit of the vector
 * ports of wb_seq_cosim. Event nodes carry a seq_ prefix because ngspice
 * node names ignore case and CLK would otherwise be clk.
-Ain  [%vd(CLK AVSS) %vd(RST_N AVSS) %vd(EN AVSS) %vd(BIAS_OK_D AVSS)]
-+    [seq_clk seq_rst_n seq_en seq_bias_ok] wb_seq_in
-Aseq [seq_clk seq_rst_n seq_en seq_bias_ok]
-+    [seq_bias_en seq_clamp seq_ready] wb_seq_cosim
-Aout [seq_bias_en seq_clamp seq_ready]
-+    [%vd(BIAS_EN_D AVSS) %vd(CLAMP_D AVSS) %vd(READY AVSS)] wb_seq_out
+Ain  [%vd(CLK AVSS) %vd(RST_N AVSS) %vd(EN AVSS) %vd(BIAS_OK_D AVSS) %vd(GAIN1 AVSS)
++     %vd(GAIN0 AVSS)]
++    [seq_clk seq_rst_n seq_en seq_bias_ok seq_gain1 seq_gain0] wb_seq_in
+Aseq [seq_clk seq_rst_n seq_en seq_bias_ok seq_gain1 seq_gain0]
++    [seq_bias_en seq_clamp seq_ready seq_gain_sel1 seq_gain_sel0] wb_seq_cosim
+Aout [seq_bias_en seq_clamp seq_ready seq_gain_sel1 seq_gain_sel0]
++    [%vd(BIAS_EN_D AVSS) %vd(CLAMP_D AVSS) %vd(READY AVSS) %vd(GAIN_SEL1_D AVSS)
++     %vd(GAIN_SEL0_D AVSS)] wb_seq_out
 
 * One threshold at vaon / 2 leaves no unknown band. Icarus would take an
 * unknown CLK as a rising edge.

@@ -3,7 +3,7 @@
 * ============================================================================
 
 .subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP_O GP_G
-+ GN_O GN_G
++ GN_O GN_G SEL4 SEL4_N SEL8 SEL8_N SEL16 SEL16_N
 
 * ----------------------------------------------------------------------------
 * Buffers
@@ -85,7 +85,7 @@ XMPB2  XB2  GN_G AVDD AVDD sky130_fd_pr__pfet_01v8 W={core_w_mp} L={core_l_mp}
 * one VCPC cascode each, so every copy sees the drain voltage of its main device
 XMPAC  A    VCPC XA   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
-XMPA2C OUT  VCPC XA2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
+XMPA2C IOP  VCPC XA2  AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
 XMPBC  B    VCPC XB   AVDD sky130_fd_pr__pfet_01v8 W={core_w_mpc} L={core_l_mpc}
 + ad={core_w_mpc*0.29} as={core_w_mpc*0.29} pd={2*core_w_mpc+0.58} ps={2*core_w_mpc+0.58}
@@ -115,7 +115,7 @@ XMNDC  ND   VCN  SD   AVSS sky130_fd_pr__nfet_01v8 W={core_w_mnc} L={core_l_mnc}
 + ad={core_w_mnc*0.29} as={core_w_mnc*0.29} pd={2*core_w_mnc+0.58} ps={2*core_w_mnc+0.58}
 XMNM   SM   ND   AVSS AVSS sky130_fd_pr__nfet_01v8 W={core_w_mn} L={core_l_mn}
 + ad={core_w_mn*0.29} as={core_w_mn*0.29} pd={2*core_w_mn+0.58} ps={2*core_w_mn+0.58}
-XMNMC  OUT  VCN  SM   AVSS sky130_fd_pr__nfet_01v8 W={core_w_mnc} L={core_l_mnc}
+XMNMC  ION  VCN  SM   AVSS sky130_fd_pr__nfet_01v8 W={core_w_mnc} L={core_l_mnc}
 + ad={core_w_mnc*0.29} as={core_w_mnc*0.29} pd={2*core_w_mnc+0.58} ps={2*core_w_mnc+0.58}
 
 * ----------------------------------------------------------------------------
@@ -127,11 +127,58 @@ XRG2   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
 XRG3   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
 XRG4   A    B    AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
 
-* Ro, four units in series
-XRO1   OUT  RO1  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
-XRO2   RO1  RO2  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
-XRO3   RO2  RO3  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
-XRO4   RO3  VREF AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+* Ro, sixteen units in series from VREF, tapped at 4, 8 and 16 units
+XRO1   RO1   VREF  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO2   RO2   RO1   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO3   RO3   RO2   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO4   TAP4  RO3   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO5   RO5   TAP4  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO6   RO6   RO5   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO7   RO7   RO6   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO8   TAP8  RO7   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO9   RO9   TAP8  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO10  RO10  RO9   AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO11  RO11  RO10  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO12  RO12  RO11  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO13  RO13  RO12  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO14  RO14  RO13  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO15  RO15  RO14  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+XRO16  TAP16 RO15  AVSS sky130_fd_pr__res_high_po W={core_w_res} L={core_l_res}
+
+* ----------------------------------------------------------------------------
+* Tap steering
+* ----------------------------------------------------------------------------
+* Both current outputs are steered to the selected tap by switches in series
+* with their cascode drains, where the switch resistance does not change the
+* current. Each side's switch is strong at the end of the swing where its
+* cascode has the least room and acts as a second cascode at the other end.
+XSWP4  TAP4  SEL4_N  IOP AVDD sky130_fd_pr__pfet_01v8 W={core_w_stp} L={core_l_stp}
++ ad={core_w_stp*0.29} as={core_w_stp*0.29} pd={2*core_w_stp+0.58} ps={2*core_w_stp+0.58}
+XSWP8  TAP8  SEL8_N  IOP AVDD sky130_fd_pr__pfet_01v8 W={core_w_stp} L={core_l_stp}
++ ad={core_w_stp*0.29} as={core_w_stp*0.29} pd={2*core_w_stp+0.58} ps={2*core_w_stp+0.58}
+XSWP16 TAP16 SEL16_N IOP AVDD sky130_fd_pr__pfet_01v8 W={core_w_stp} L={core_l_stp}
++ ad={core_w_stp*0.29} as={core_w_stp*0.29} pd={2*core_w_stp+0.58} ps={2*core_w_stp+0.58}
+XSWN4  TAP4  SEL4    ION AVSS sky130_fd_pr__nfet_01v8 W={core_w_stn} L={core_l_stn}
++ ad={core_w_stn*0.29} as={core_w_stn*0.29} pd={2*core_w_stn+0.58} ps={2*core_w_stn+0.58}
+XSWN8  TAP8  SEL8    ION AVSS sky130_fd_pr__nfet_01v8 W={core_w_stn} L={core_l_stn}
++ ad={core_w_stn*0.29} as={core_w_stn*0.29} pd={2*core_w_stn+0.58} ps={2*core_w_stn+0.58}
+XSWN16 TAP16 SEL16   ION AVSS sky130_fd_pr__nfet_01v8 W={core_w_stn} L={core_l_stn}
++ ad={core_w_stn*0.29} as={core_w_stn*0.29} pd={2*core_w_stn+0.58} ps={2*core_w_stn+0.58}
+
+* OUT senses the selected tap. The sense gates carry no current in READY,
+* only the clamp current while CLAMP holds OUT, and so the tap, at VREF.
+XSNN4  OUT   SEL4    TAP4  AVSS sky130_fd_pr__nfet_01v8 W={core_w_snn} L={core_l_snn}
++ ad={core_w_snn*0.29} as={core_w_snn*0.29} pd={2*core_w_snn+0.58} ps={2*core_w_snn+0.58}
+XSNP4  OUT   SEL4_N  TAP4  AVDD sky130_fd_pr__pfet_01v8 W={core_w_snp} L={core_l_snp}
++ ad={core_w_snp*0.29} as={core_w_snp*0.29} pd={2*core_w_snp+0.58} ps={2*core_w_snp+0.58}
+XSNN8  OUT   SEL8    TAP8  AVSS sky130_fd_pr__nfet_01v8 W={core_w_snn} L={core_l_snn}
++ ad={core_w_snn*0.29} as={core_w_snn*0.29} pd={2*core_w_snn+0.58} ps={2*core_w_snn+0.58}
+XSNP8  OUT   SEL8_N  TAP8  AVDD sky130_fd_pr__pfet_01v8 W={core_w_snp} L={core_l_snp}
++ ad={core_w_snp*0.29} as={core_w_snp*0.29} pd={2*core_w_snp+0.58} ps={2*core_w_snp+0.58}
+XSNN16 OUT   SEL16   TAP16 AVSS sky130_fd_pr__nfet_01v8 W={core_w_snn} L={core_l_snn}
++ ad={core_w_snn*0.29} as={core_w_snn*0.29} pd={2*core_w_snn+0.58} ps={2*core_w_snn+0.58}
+XSNP16 OUT   SEL16_N TAP16 AVDD sky130_fd_pr__pfet_01v8 W={core_w_snp} L={core_l_snp}
++ ad={core_w_snp*0.29} as={core_w_snp*0.29} pd={2*core_w_snp+0.58} ps={2*core_w_snp+0.58}
 
 * ----------------------------------------------------------------------------
 * Power-down

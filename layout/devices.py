@@ -118,6 +118,8 @@ def gate_top(kind):
 
 def stripe_width(lengths):
     """Short gates get wider stripes, so that gate and stripe stubs keep apart."""
+    if min(lengths) < 0.3:
+        return 0.7
     return SD if min(lengths) >= 1 else 0.5
 
 
@@ -134,6 +136,10 @@ def island(cell, x, y, width, lengths, kind):
     for length in lengths:
         gates.append(cursor + length / 2)
         rect(cell, POLY, cursor, y - 0.13, cursor + length, y + width + gap + 0.25)
+        if length < 0.27:
+            # a gate narrower than its contact gets a landing pad off the diffusion
+            rect(cell, POLY, cursor + length / 2 - 0.135, y + width + gap - 0.08,
+                 cursor + length / 2 + 0.135, y + width + gap + 0.25)
         rect(cell, LICON, cursor + length / 2 - 0.085, y + width + gap,
              cursor + length / 2 + 0.085, y + width + gap + 0.17)
         cursor += length

@@ -11,14 +11,15 @@ from pathlib import Path
 import gdstk
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from devices import (BOUNDARY, HEAD, MET1, MET2, MET3, MET4, NPC, PSDM, RING, RPM,
+from devices import (BOUNDARY, HEAD, LI, MET1, MET2, MET3, MET4, NPC, PSDM, RING, RPM,
                      gate_contact, gate_top, island, island_width, label, mim, rect,
                      resistor, resistor_tap, ring, ring_tie, snap, stack, via1)
 
 ROOT = Path(__file__).resolve().parent.parent
 
 PORTS = ["AVDD", "AVSS", "INP", "INN", "OUT", "VREF", "BIAS_EN", "VBN", "VCN", "VBP", "VCP", "VCPC",
-         "GP_O", "GP_G", "GN_O", "GN_G"]
+         "GP_O", "GP_G", "GN_O", "GN_G", "SEL4", "SEL4_N", "SEL8", "SEL8_N", "SEL16", "SEL16_N"]
+EDGE = {"SEL4", "SEL4_N", "SEL8", "SEL8_N", "SEL16", "SEL16_N"}
 RAILS = {"n": "AVSS", "p": "AVDD", "r": "AVSS"}
 PLATES = ["A", "B", "RZP", "RZN", "CMP_P", "CMP_N"]
 
@@ -45,7 +46,8 @@ def read_sizes(path):
 # gate net. OTA nets carry the instance letter (P.FN is node FN of XOTAP).
 # Rows are listed from the bottom. MOS rows are wired to the channel above,
 # except for the stripes an island lists as down; a resistor bar goes to the
-# channel above or below, as its group says.
+# channel above or below, as its group says. A row marked beside shares the
+# band of the row before it, to its right.
 
 def mos(nets, gate, width, length, down=()):
     """down names the stripes wired to the channel below the row."""
@@ -58,7 +60,7 @@ def dummy(kind, width, length):
     return mos([rail, rail], rail, width, length)
 
 
-def bar(first, second, width, length, direction):
+def bar(first, second, width, length, direction=None):
     return {"nets": [first, second], "width": width, "length": length, "direction": direction}
 
 
@@ -106,7 +108,7 @@ def placement(s):
                     mos(["A", "SA"], "VCN", w_snc, l_snc),
                     mos(["B", "SB"], "VCN", w_snc, l_snc),
                     mos(["ND", "SD"], "VCN", w_mnc, l_mnc),
-                    mos(["OUT", "SM"], "VCN", w_mnc, l_mnc),
+                    mos(["ION", "SM"], "VCN", w_mnc, l_mnc, down=["ION"]),
                     edge_snc]
     cascode_ota = [edge_nc,
                    mos(["P.DN", "P.S9"], "VCN", w_nc, l_nc),
@@ -139,7 +141,7 @@ def placement(s):
               dummy("p", w_mpc, l_mpc),
               mos(["A", "XA", "A"], "VCPC", w_mpc, l_mpc),
               mos(["B", "XB", "B"], "VCPC", w_mpc, l_mpc),
-              mos(["OUT", "XA2", "OUT"], "VCPC", w_mpc, l_mpc),
+              mos(["IOP", "XA2", "IOP"], "VCPC", w_mpc, l_mpc),
               mos(["ND", "XB2", "ND"], "VCPC", w_mpc, l_mpc),
               mos(["P.DN", "P.FN"], "VCP", w_pc, l_pc),
               mos(["N.DN", "N.FN"], "VCP", w_pc, l_pc),
@@ -153,18 +155,54 @@ def placement(s):
               mos(["CMP_P", "AVDD"], "BIAS_EN", w_sw, l_sw),
               mos(["CMP_N", "AVDD"], "BIAS_EN", w_sw, l_sw)]
 
-    # Rg and Ro units alternate, with a dummy at each end
+    # Ro string from VREF, tapped after the unit counts listed
     w_res, l_res, l_rz = s["core_w_res"], s["core_l_res"], s["core_l_rz"]
-    gain = [bar("AVSS", "AVSS", w_res, l_res, "down"),
-            bar("A", "B", w_res, l_res, "down"),
-            bar("OUT", "RO1", w_res, l_res, "down"),
-            bar("A", "B", w_res, l_res, "down"),
-            bar("RO2", "RO1", w_res, l_res, "down"),
-            bar("A", "B", w_res, l_res, "up"),
-            bar("RO2", "RO3", w_res, l_res, "up"),
-            bar("A", "B", w_res, l_res, "up"),
-            bar("VREF", "RO3", w_res, l_res, "up"),
-            bar("AVSS", "AVSS", w_res, l_res, "up")]
+    taps = {4: "TAP4", 8: "TAP8", 16: "TAP16"}
+
+    def node(count):
+        return "VREF" if count == 0 else taps.get(count, f"RO{count}")
+
+    # Odd nodes go on the left heads, so each series net stays in one column.
+    def ro(unit):
+        lower, upper = node(unit - 1), node(unit)
+        return bar(*((upper, lower) if unit % 2 else (lower, upper)), w_res, l_res)
+
+    # Sixteen Ro and four Rg units with a dummy at each end, from the bottom.
+    # Rg, Ro 1-4, Ro 5-8 and Ro 9-16 are each symmetric about the middle, so a
+    # linear gradient leaves 2 n R_unit / Rg unchanged at every tap.
+    edge_res = bar("AVSS", "AVSS", w_res, l_res)
+    gain = [edge_res,
+            ro(11),
+            ro(12),
+            bar("A", "B", w_res, l_res),
+            ro(1),
+            ro(6),
+            ro(7),
+            ro(10),
+            bar("A", "B", w_res, l_res),
+            ro(2),
+            ro(13),
+            ro(14),
+            ro(3),
+            bar("A", "B", w_res, l_res),
+            ro(9),
+            ro(8),
+            ro(5),
+            ro(4),
+            bar("A", "B", w_res, l_res),
+            ro(15),
+            ro(16),
+            edge_res]
+
+    # tap steering and sense, beside the top of the string
+    switch_n, switch_p = [], []
+    for count in (4, 8, 16):
+        tap, select = f"TAP{count}", f"SEL{count}"
+        switch_n += [mos(["ION", tap], select, s["core_w_stn"], s["core_l_stn"]),
+                     mos(["OUT", tap], select, s["core_w_snn"], s["core_l_snn"])]
+        switch_p += [mos(["IOP", tap, "IOP"], f"{select}_N", s["core_w_stp"] / 2, s["core_l_stp"]),
+                     mos(["OUT", tap, "OUT"], f"{select}_N", s["core_w_snp"] / 2, s["core_l_snp"])]
+
     nulling = [bar("RZP", "GP_G", w_res, l_rz, "down"),
                bar("RZN", "GN_G", w_res, l_rz, "down")]
 
@@ -184,7 +222,9 @@ def placement(s):
 
     return [
         ("nulling",      "r", nulling),
-        ("gain",         "r", gain),
+        ("gain",         "s", gain),
+        ("switch_n",     "n", switch_n, "beside"),
+        ("switch_p",     "p", switch_p, "beside"),
         ("mirror_a",     "n", [m9p, m10n] + cascode_core),
         ("degeneration", "r", degeneration),
         ("mirror_b",     "n", [m10p, m9n] + cascode_ota),
@@ -219,11 +259,21 @@ TAP_SLOTS = 5
 def local_nets(rows):
     """Nets that stay inside one island need no stub."""
     places = {}
-    for row_index, (_, _, items) in enumerate(rows):
+    for row_index, (_, _, items, *_) in enumerate(rows):
         for index, item in enumerate(items):
             for net in item["nets"]:
                 places.setdefault(net, set()).add((row_index, index))
     return {net for net, where in places.items() if len(where) == 1 and net not in PORTS}
+
+
+def nets_elsewhere(rows, index):
+    """Ports and the nets that rows other than this one use."""
+    nets = set(PORTS)
+    for other, (_, _, items, *_) in enumerate(rows):
+        if other != index:
+            for item in items:
+                nets.update(item["nets"] + [item.get("gate")])
+    return nets
 
 
 def mos_row(name, kind, items, local):
@@ -295,6 +345,123 @@ def res_row(name, bars):
 
 
 # ----------------------------------------------------------------------------
+# Resistor string
+# ----------------------------------------------------------------------------
+# The series nets of a string are joined inside the row by met1 wires along a
+# head column, and only nets used elsewhere leave it, downwards if listed in
+# STRING_DOWN and upwards otherwise. Every wire has its own slot along the
+# head wherever it overlaps another, and the heads are lengthened in li when
+# the slots run past the contact.
+
+STRING_PITCH = 1.2
+STRING_DOWN  = {"VREF", "A", "B"}
+
+
+def slot_wires(bars, outside):
+    """(side, net, rows, low, high, direction) with a slot each; low and high
+    are bar indices, -1 and len(bars) standing for the bottom and top edges."""
+    heads = {}
+    for index, item in enumerate(bars):
+        for side, net in zip(("left", "right"), item["nets"]):
+            heads.setdefault((side, net), []).append(index)
+
+    wires = []
+    for (side, net), rows in heads.items():
+        if net in RAILS.values():
+            # dummies reach their rail at the nearer edge, one head at a time
+            for index in rows:
+                if index >= len(bars) / 2:
+                    wires.append([side, net, [index], index, len(bars), "up"])
+                else:
+                    wires.append([side, net, [index], -1, index, "down"])
+            continue
+        direction = None
+        if net in outside:
+            direction = "down" if net in STRING_DOWN else "up"
+        low = -1 if direction == "down" else min(rows)
+        high = len(bars) if direction == "up" else max(rows)
+        wires.append([side, net, rows, low, high, direction])
+
+    slots = {}
+    for wire in sorted(wires, key=lambda wire: (wire[3], wire[4])):
+        ends = slots.setdefault(wire[0], [])
+        for slot, end in enumerate(ends):
+            if wire[3] > end:
+                ends[slot] = wire[4]
+                wire.append(slot)
+                break
+        else:
+            ends.append(wire[4])
+            wire.append(len(ends) - 1)
+    return wires, {side: len(ends) for side, ends in slots.items()}
+
+
+def string_row(name, bars, outside):
+    cell = gdstk.Cell(name)
+    terms = []
+    width = max(item["width"] for item in bars)
+    length = max(item["length"] for item in bars)
+    wires, counts = slot_wires(bars, outside)
+    reach = {side: max(HEAD, 0.365 + TAP_PITCH * (count - 1)) for side, count in counts.items()}
+
+    x_body = RING + BAR_CLEAR + reach["left"]
+    y_first = RING + BAR_CLEAR + width / 2
+    for index, item in enumerate(bars):
+        y = y_first + index * STRING_PITCH
+        resistor(cell, x_body, y, item["width"], item["length"])
+        rect(cell, LI, x_body - reach["left"], y - width / 2, x_body + 0.08, y + width / 2)
+        rect(cell, LI, x_body + length - 0.08, y - width / 2, x_body + length + reach["right"], y + width / 2)
+
+    for side, net, rows, low, high, direction, slot in wires:
+        offset = 0.2 + TAP_PITCH * slot
+        x = x_body - offset if side == "left" else x_body + length + offset
+        ys = [y_first + index * STRING_PITCH for index in rows]
+        for y in ys:
+            resistor_tap(cell, x, y)
+        rect(cell, MET1, x - 0.13, min(ys) - 0.175, x + 0.13, max(ys) + 0.175)
+        if direction:
+            terms.append((net, x, max(ys) if direction == "up" else min(ys), direction))
+
+    # implants over the whole array
+    y_last = y_first + (len(bars) - 1) * STRING_PITCH
+    x_end = x_body + length + HEAD
+    low, high = y_first - width / 2, y_last + width / 2
+    rect(cell, RPM, x_body - HEAD - 0.2, low - 0.29, x_end + 0.2, high + 0.29)
+    rect(cell, NPC, x_body - HEAD - 0.095, low - 0.095, x_end + 0.095, high + 0.095)
+    rect(cell, PSDM, x_body - HEAD - 0.3, low - 0.4, x_end + 0.3, high + 0.4)
+
+    inner_top = high + BAR_CLEAR
+    outer = ring(cell, RING, RING, x_body + length + reach["right"] + BAR_CLEAR, inner_top, "n")
+    ring_tie(cell, RING / 2, inner_top + RING / 2)
+    terms.append(("AVSS", RING / 2, inner_top + RING / 2, "up"))
+    return {"cell": cell, "width": outer[2], "height": outer[3], "terms": terms,
+            "below": 0, "above": 0, "resistor": True}
+
+
+# ----------------------------------------------------------------------------
+# Bands
+# ----------------------------------------------------------------------------
+
+SIDE_GAP = 1.5
+
+
+def beside(first, second):
+    """Second row to the right of the first, both hung from the top of the band."""
+    cell = gdstk.Cell(f"{first['cell'].name}_{second['cell'].name}")
+    height = max(first["height"], second["height"])
+    x_second = first["width"] + SIDE_GAP
+    terms, below = [], 0.0
+    for row, x in ((first, 0.0), (second, x_second)):
+        y = height - row["height"]
+        cell.add(gdstk.Reference(row["cell"], (x, y)))
+        terms += [(net, x + tx, y + ty, direction) for net, tx, ty, direction in row["terms"]]
+        below = max(below, row["below"] - y)
+    return {"cell": cell, "width": x_second + second["width"], "height": height, "terms": terms,
+            "below": below, "above": max(first["above"], second["above"]),
+            "resistor": first.get("resistor") or second.get("resistor")}
+
+
+# ----------------------------------------------------------------------------
 # Tracks and spines
 # ----------------------------------------------------------------------------
 # Channels hold met2 tracks; nets that reach more than one channel, ports and
@@ -304,8 +471,7 @@ PITCH = 0.6
 TRACK = 0.3
 SPINE = 0.4
 POWER = 1.0
-LEFT = {"A", "INP", "GP_O", "GP_G", "CMP_P", "RZP", "XA", "XA2", "SA", "SD", "OUT", "RO1",
-        "VBN", "VBP", "AVSS"}
+LEFT = {"A", "INP", "GP_O", "GP_G", "CMP_P", "RZP", "XA", "XA2", "SA", "SD", "VBN", "VBP", "AVSS"}
 
 
 def spine_width(net):
@@ -465,11 +631,17 @@ def build(sizes):
     rows = placement(sizes)
     local = local_nets(rows)
     built = []
-    for name, kind, items in rows:
+    for index, (name, kind, items, *place) in enumerate(rows):
         if kind == "r":
-            built.append(res_row(name, items))
+            row = res_row(name, items)
+        elif kind == "s":
+            row = string_row(name, items, nets_elsewhere(rows, index))
         else:
-            built.append(mos_row(name, kind, items, local))
+            row = mos_row(name, kind, items, local)
+        if place:
+            built[-1] = beside(built[-1], row)
+        else:
+            built.append(row)
 
     # rows centred on one axis; channel k above row k, channel -1 below row 0
     core_width = max(row["width"] for row in built)
@@ -489,15 +661,20 @@ def build(sizes):
     for channel, nets in channel_nets.items():
         for net in nets:
             reach.setdefault(net, set()).add(channel)
-    spined = [net for net in reach if len(reach[net]) > 1 or net in PORTS or net in PLATES]
+    spined = [net for net in reach
+              if net not in EDGE and (len(reach[net]) > 1 or net in PORTS or net in PLATES)]
     spine_x, left_edge, right_edge = spine_columns(spined, core_width)
+
+    # Edge ports run on their met2 track across the spines to the right edge,
+    # so that they take no spine column.
+    edge_x = snap(right_edge - 0.5)
 
     # tracks
     slots, counts = {}, {}
     for channel, nets in channel_nets.items():
         intervals = []
         for net, xs in nets.items():
-            points = xs + ([spine_x[net]] if net in spine_x else [])
+            points = xs + ([spine_x[net]] if net in spine_x else []) + ([edge_x] if net in EDGE else [])
             if len(points) > 1:
                 intervals.append((min(points) - 0.2, max(points) + 0.2, net))
         slots[channel], counts[channel] = pack(intervals)
@@ -538,6 +715,9 @@ def build(sizes):
             xs.append(spine_x[net])
             via1(top, spine_x[net], ty)
             spine_span.setdefault(net, []).append(ty)
+        if net in EDGE:
+            xs.append(edge_x)
+            label(top, MET2, net, edge_x, ty)
         rect(top, MET2, min(xs) - 0.2, ty - TRACK / 2, max(xs) + 0.2, ty + TRACK / 2)
 
     # compensation over the rows

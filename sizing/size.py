@@ -113,6 +113,10 @@ DEVICES = [
     ("core_mn",   "nfet_01v8", 20, "width",   10, 2.5e-6, "mirror, matched to the sinks"),
     ("core_mnc",  "nfet_01v8",  2, "width",   10, 2.5e-6, "five VCN units"),
     ("core_sw",   "pfet_01v8", 0.5, "width",   1, 0.0,    "power-down switch"),
+    ("core_stp",  "pfet_01v8", 0.15, "width", 10, 2.8e-6, "tap steering, near 1 kOhm at the top of the swing at 1.62 V"),
+    ("core_stn",  "nfet_01v8", 0.15, "width",  4, 2.8e-6, "tap steering, strong at the bottom of the swing"),
+    ("core_snn",  "nfet_01v8", 0.15, "width",  8, 6e-6,   "tap sense, near threshold at 0.9 V at ss_000C_1v62"),
+    ("core_snp",  "pfet_01v8", 0.15, "width", 48, 6e-6,   "tap sense, 8 kOhm at ss_000C_1v62, so the clamp holds the tap within 50 mV at 6 uA"),
     # wb_bias
     ("bias_ref",  "nfet_01v8",  4, "width",   80, 0.5e-6, "reference pair unit, weak inversion"),
     ("bias_pu",   "pfet_01v8", 20, "width", 3.58, 0.5e-6, "PMOS mirror at VBP unit density"),
@@ -148,6 +152,8 @@ DEVICES = [
     ("ls_okn",    "nfet_01v8", 0.5, "width",     1, 0.0,  "BIAS_OK pull-down stack"),
     ("ls_okp",    "pfet_01v8",  4, "width",   0.42, 0.0,  "weak BIAS_OK load"),
     # wb_clamp
+    ("sel_n",     "nfet_01v8", 0.5, "width",  0.42, 0.0,  "tap decoder, low leakage"),
+    ("sel_p",     "pfet_01v8", 0.5, "width",  0.84, 0.0,  "tap decoder, low leakage"),
     ("clamp_in",  "nfet_01v8", 0.5, "width",  0.84, 0.0,  "gate inverter"),
     ("clamp_ip",  "pfet_01v8", 0.5, "width",  1.68, 0.0,  "gate inverter"),
     ("clamp_n",   "nfet_01v8", 0.15, "width",   96, 6e-6, "within 10 mV at 6 uA at ss_000C_1v62"),
