@@ -8,8 +8,14 @@ from pathlib import Path
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
-FULL_SCALE_V = 10e-3
-FULL_SCALE_OUT_V = 0.32
+
+# bridge full scale at each gain setting
+FULL_SCALE_V = {32: 10e-3, 64: 4.7e-3, 128: 1.8e-3}
+
+
+def full_scale_out(setting):
+    """Nominal output swing at full scale, OUT - VREF."""
+    return setting * FULL_SCALE_V[setting]
 
 
 class FitError(Exception):
@@ -63,8 +69,8 @@ def point(x, y, at, tolerance=1e-7):
     return float(np.asarray(y)[match[0]])
 
 
-def full_scale_gain(x, y):
-    return (point(x, y, FULL_SCALE_V) - point(x, y, -FULL_SCALE_V)) / (2 * FULL_SCALE_V)
+def full_scale_gain(x, y, full_scale=FULL_SCALE_V[32]):
+    return (point(x, y, full_scale) - point(x, y, -full_scale)) / (2 * full_scale)
 
 
 # ----------------------------------------------------------------------------
@@ -113,9 +119,14 @@ def _monotonic(x, y):
     return x[keep], y[keep]
 
 
-def output_limits(x, y, gain_estimate, end_mv=2.0, flat=0.1):
-    """Output limits at both ends of a sweep, which must have flattened there."""
-    ends = {"high": x >= x.max() - end_mv * 1e-3, "low": x <= x.min() + end_mv * 1e-3}
+def output_limits(x, y, gain_estimate, end_share=1 / 60, flat=0.1):
+    """Output limits at both ends of a sweep, which must have flattened there.
+
+    Each end is END_SHARE of the sweep's span wide, 2 mV of the 120 mV sweep
+    at gain 32.
+    """
+    end = end_share * (x.max() - x.min())
+    ends = {"high": x >= x.max() - end, "low": x <= x.min() + end}
     for side, chosen in ends.items():
         if chosen.sum() < 2:
             raise FitError(f"too few points at the {side} end of the sweep")
@@ -129,17 +140,18 @@ def output_limits(x, y, gain_estimate, end_mv=2.0, flat=0.1):
     return high, low
 
 
-def fit_dc(x, y, sharpness_grid=np.arange(2.0, 30.01, 0.25), near_limit=0.99, emphasis=100.0):
+def fit_dc(x, y, setting=32, sharpness_grid=np.arange(2.0, 30.01, 0.25), near_limit=0.99, emphasis=100.0):
     """Cubic through an inverted soft limit, least squares on the output.
 
-    Points within full scale carry EMPHASIS times the weight, because gain
-    and linearity are judged there.
+    Points within the full scale of the gain SETTING carry EMPHASIS times
+    the weight, because gain and linearity are judged there.
     """
     x = np.asarray(x, dtype=float)
     y = np.asarray(y, dtype=float)
+    full_scale = FULL_SCALE_V[setting]
     if x.size < 8:
         raise FitError("too few points for the DC fit")
-    middle = np.abs(x) <= FULL_SCALE_V
+    middle = np.abs(x) <= full_scale
     if middle.sum() < 4:
         raise FitError("too few DC points within full scale")
     gain_estimate = np.polyfit(x[middle], y[middle], 1)[0]
@@ -154,11 +166,11 @@ def fit_dc(x, y, sharpness_grid=np.arange(2.0, 30.01, 0.25), near_limit=0.99, em
         usable = share < near_limit
         v = unlimit(y[usable], high, low, sharpness)
         weight = (1 - share[usable] ** sharpness) ** (1 + 1 / sharpness)
-        weight = weight * np.where(np.abs(x[usable]) <= 1.2 * FULL_SCALE_V, emphasis, 1.0)
+        weight = weight * np.where(np.abs(x[usable]) <= 1.2 * full_scale, emphasis, 1.0)
         basis = np.vander(x[usable], 4, increasing=True)
         coeffs, *_ = np.linalg.lstsq(basis * weight[:, None], v * weight, rcond=None)
         model = soft_limit(np.polyval(coeffs[::-1], x), high, low, sharpness)
-        score = np.sqrt(np.mean((model - y) ** 2 * np.where(np.abs(x) <= 1.2 * FULL_SCALE_V,
+        score = np.sqrt(np.mean((model - y) ** 2 * np.where(np.abs(x) <= 1.2 * full_scale,
                                                               emphasis ** 2, 1.0)))
         if best is None or score < best[0]:
             best = (score, sharpness, coeffs)
@@ -168,14 +180,14 @@ def fit_dc(x, y, sharpness_grid=np.arange(2.0, 30.01, 0.25), near_limit=0.99, em
     root = -c0 / c1
     for _ in range(50):
         root -= (c0 + c1 * root + c2 * root**2 + c3 * root**3) / (c1 + 2 * c2 * root + 3 * c3 * root**2)
-    if not abs(root) < FULL_SCALE_V:
+    if not abs(root) < full_scale:
         raise FitError(f"the fitted offset {-root * 1e3:.3g} mV lies beyond full scale")
     gain = c1 + 2 * c2 * root + 3 * c3 * root**2
     params = {"gain": gain, "offset": -root, "curve2": (c2 + 3 * c3 * root) / gain,
               "curve3": c3 / gain, "limit_high": high, "limit_low": low, "sharpness": sharpness}
 
     error = transfer(x, params) - y
-    params["residual_fs_pct"] = 100 * float(np.max(np.abs(error[middle]))) / FULL_SCALE_OUT_V
+    params["residual_fs_pct"] = 100 * float(np.max(np.abs(error[middle]))) / full_scale_out(setting)
     params["residual_mv"] = 1e3 * float(np.max(np.abs(error)))
     return params
 

@@ -24,6 +24,7 @@ def main(argv=None):
 
     records = Path(args.records)
     params = json.loads(Path(args.fit).read_text())
+    mode = params["modes"]["32"]
     transfer = np.loadtxt(records / "transfer.txt")
     ramp = np.loadtxt(records / "linearity.txt")
     x_mv = 1e3 * transfer[:, 0]
@@ -42,13 +43,13 @@ def main(argv=None):
     upper.set_xlim(-40, 40)
     upper.set_xlabel("INP - INN (mV)")
     upper.set_ylabel("OUT - VREF (V)")
-    upper.set_title(f"Verilog-A model fitted at {params['corner']} (make model)", fontsize=10)
+    upper.set_title(f"Verilog-A model at gain 32, fitted at {params['corner']} (make model)", fontsize=10)
     upper.grid(True, color="0.8")
     upper.legend(loc="upper left", fontsize=8)
 
     # deviation from the straight line of the fitted gain and offset
-    line = params["gain"] * (transfer[:, 0] + params["offset"])
-    ramp_line = params["gain"] * (ramp[:, 0] + params["offset"])
+    line = mode["gain"] * (transfer[:, 0] + mode["offset"])
+    ramp_line = mode["gain"] * (ramp[:, 0] + mode["offset"])
     span = 2 * 0.32
     lower.axvspan(-10, 10, color="0.92")
     lower.plot(1e3 * ramp[:, 0], 100 * (ramp[:, 1] - ramp_line) / span, color="C0", label="model")

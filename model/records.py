@@ -14,22 +14,48 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import extract
 import fit
 
-RAMP = "dc vdiff -12m 12m 10u\nlet y = v(out) - v(vref)\nwrdata {prefix}_ramp.txt y\n"
-SWEEP = "dc vdiff -60m 60m 0.25m\nlet y = v(out) - v(vref)\nwrdata {prefix}_sweep.txt y\n"
+# The ramp runs to 1.2 times full scale in 2,400 steps, and the sweep over
+# the transistor curve on its own grid.
+RAMP = ("dc vdiff {ramp_low:.6g} {ramp_high:.6g} {ramp_step:.6g}\nlet y = v(out) - v(vref)\n"
+        "wrdata {prefix}_ramp.txt y\n")
+SWEEP = ("dc vdiff {sweep_low:.6g} {sweep_high:.6g} {sweep_step:.6g}\nlet y = v(out) - v(vref)\n"
+         "wrdata {prefix}_sweep.txt y\n")
 NOISE = ("noise v(out, vref) vdiff dec 20 0.01 100k\nsetplot noise1\n"
          "wrdata {prefix}_noise.txt inoise_spectrum\n")
-SPAN_V = 2 * fit.FULL_SCALE_OUT_V
 
 
-def inl(x, y, span):
-    """End-point and best-fit nonlinearity over |x| <= SPAN, in % of the full-scale span."""
+def inl(x, y, span, out_span=2 * fit.full_scale_out(32)):
+    """End-point and best-fit nonlinearity over |x| <= SPAN, in % of OUT_SPAN."""
     inside = np.abs(x) <= span * (1 + 1e-9)
     x, y = x[inside], y[inside]
     end_slope = (y[-1] - y[0]) / (x[-1] - x[0])
     end_line = y[0] + end_slope * (x - x[0])
     best_line = np.polyval(np.polyfit(x, y, 1), x)
-    return (100 * float(np.max(np.abs(y - end_line))) / SPAN_V,
-            100 * float(np.max(np.abs(y - best_line))) / SPAN_V)
+    return (100 * float(np.max(np.abs(y - end_line))) / out_span,
+            100 * float(np.max(np.abs(y - best_line))) / out_span)
+
+
+def model_run(out, osdi, params, kind, runs, setting):
+    prefix = "records" if setting == 32 else f"records_{setting}"
+    full_scale = fit.FULL_SCALE_V[setting]
+    scale = extract.sweep_scale(setting)
+    text = extract.deck(f"wb_channel {kind} record at gain {setting}, Verilog-A model", [],
+                        extract.model_preamble(params) + extract.MODEL, f"pre_osdi {osdi}\n" + runs,
+                        prefix, setting,
+                        ramp_low=-1.2 * full_scale, ramp_high=1.2 * full_scale, ramp_step=full_scale / 1000,
+                        sweep_low=-extract.SWEEP_V * scale, sweep_high=extract.SWEEP_V * scale,
+                        sweep_step=extract.GRID_STEP_V * scale)
+    extract.run(out, f"{prefix}_{kind}", text)
+    return fit.read_table(out / f"{prefix}_{kind}.txt", 2)
+
+
+def transfer_record(sweep, mode):
+    """Model sweep beside the transistor curve of the same corner on its grid."""
+    grid, curve = (np.array(values) for values in mode["curve"])
+    inside = np.abs(sweep[:, 0]) <= grid[-1] * (1 + 1e-9)
+    channel = np.full(len(sweep), np.nan)
+    channel[inside] = np.interp(sweep[inside, 0], grid, curve)
+    return np.column_stack([sweep, channel])
 
 
 def main(argv=None):
@@ -48,35 +74,37 @@ def main(argv=None):
         print(f"records: cannot read {fit_path}: {error}", file=sys.stderr)
         return 1
 
+    try:
+        card = extract.model_card(params)
+    except KeyError as missing:
+        print(f"records: {fit_path} has no {missing.args[0]}; run the model bench again", file=sys.stderr)
+        return 1
+
     (out / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (out / "wb_fit.spice").write_text(extract.model_card(params))
-    preamble = f".temp {params['temp_c']}\n.options reltol=1e-6\n.include wb_fit.spice\n"
-    circuit = "N1 INP INN OUT VREF wb_fit\n"
+    (out / "wb_fit.spice").write_text(card)
     osdi = Path(args.osdi).resolve()
     try:
-        for name, runs in (("records_ramp", RAMP), ("records_sweep", SWEEP), ("records_noise", NOISE)):
-            text = extract.deck(f"wb_channel {name[8:]} record, Verilog-A model", [], preamble + circuit,
-                                f"pre_osdi {osdi}\n" + runs, "records")
-            extract.run(out, name, text)
-        ramp = fit.read_table(out / "records_ramp.txt", 2)
-        sweep = fit.read_table(out / "records_sweep.txt", 2)
-        noise = fit.read_table(out / "records_noise.txt", 2)
-        fs_end, fs_best = inl(ramp[:, 0], ramp[:, 1], fit.FULL_SCALE_V)
+        ramp = model_run(out, osdi, params, "ramp", RAMP, 32)
+        sweep = model_run(out, osdi, params, "sweep", SWEEP, 32)
+        noise = model_run(out, osdi, params, "noise", NOISE, 32)
+        ramp_128 = model_run(out, osdi, params, "ramp", RAMP, 128)
+        sweep_128 = model_run(out, osdi, params, "sweep", SWEEP, 128)
+        fs_end, fs_best = inl(ramp[:, 0], ramp[:, 1], fit.FULL_SCALE_V[32])
         over_end, over_best = inl(ramp[:, 0], ramp[:, 1], 12e-3)
+        span_128 = 2 * fit.full_scale_out(128)
+        fs_end_128, fs_best_128 = inl(ramp_128[:, 0], ramp_128[:, 1], fit.FULL_SCALE_V[128], span_128)
         low_band = fit.noise_rms(noise[:, 0], noise[:, 1], 0.1, 10.0)
         audio_band = fit.noise_rms(noise[:, 0], noise[:, 1], 1.0, 1e3)
     except fit.FitError as error:
         print(f"records: {error}", file=sys.stderr)
         return 1
 
-    # transistor curve of the same corner on the model's sweep grid
-    grid, curve = (np.array(values) for values in params["curve"])
-    inside = np.abs(sweep[:, 0]) <= grid[-1] * (1 + 1e-9)
-    channel = np.full(len(sweep), np.nan)
-    channel[inside] = np.interp(sweep[inside, 0], grid, curve)
-    np.savetxt(out / "transfer.txt", np.column_stack([sweep, channel]),
-               header="vd_v model_v channel_v (OUT - VREF)", fmt="%.9e")
+    header = "vd_v model_v channel_v (OUT - VREF)"
+    np.savetxt(out / "transfer.txt", transfer_record(sweep, params["modes"]["32"]), header=header, fmt="%.9e")
+    np.savetxt(out / "transfer_128.txt", transfer_record(sweep_128, params["modes"]["128"]), header=header,
+               fmt="%.9e")
     np.savetxt(out / "linearity.txt", ramp, header="vd_v model_v (OUT - VREF)", fmt="%.9e")
+    np.savetxt(out / "linearity_128.txt", ramp_128, header="vd_v model_v (OUT - VREF)", fmt="%.9e")
 
     try:
         shown_path = fit_path.relative_to(extract.ROOT)
@@ -88,6 +116,8 @@ def main(argv=None):
         ("inl_best_fs_pct", fs_best, "best-fit INL over +-10 mV, % of the 0.64 V span"),
         ("inl_end_12mv_pct", over_end, "end-point INL over +-12 mV, % of the 0.64 V span"),
         ("inl_best_12mv_pct", over_best, "best-fit INL over +-12 mV, % of the 0.64 V span"),
+        ("inl_end_fs_128_pct", fs_end_128, "end-point INL at gain 128 over +-1.8 mV, % of the 0.46 V span"),
+        ("inl_best_fs_128_pct", fs_best_128, "best-fit INL at gain 128 over +-1.8 mV, % of the 0.46 V span"),
         ("noise_0p1_10hz_uvrms", 1e6 * low_band, "input-referred noise 0.1 Hz to 10 Hz, 5 kOhm bridge included"),
         ("noise_1_1khz_uvrms", 1e6 * audio_band, "input-referred noise 1 Hz to 1 kHz, 5 kOhm bridge included"),
     ]

@@ -6,7 +6,7 @@
 
 .param ready_a = 40u  ready_b = 120u  ready_c = 255u  clamp_back = 76u
 
-.subckt wb_channel AVDD AVSS DVDD INP INN OUT VREF EN CLK RST_N READY
+.subckt wb_channel AVDD AVSS DVDD INP INN OUT VREF EN CLK RST_N READY GAIN1 GAIN0
 Vout  OUT VREF pwl(0 0 5u 0 35u 0.32 75u 0.32 85u 0 115u -0.32
 +                  230u -0.32 231u 0 261u -0.32)
 Vready READY 0 pwl(0 0 {ready_a} 0 {ready_a+5n} 1.8 75u 1.8 75.005u 0

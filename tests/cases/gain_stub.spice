@@ -8,6 +8,7 @@
 .param g = 32  q = 0  k = 0  offset = 0
 
 .subckt wb_analog AVDD AVSS DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D
++ GAIN_SEL1_D GAIN_SEL0_D
 Bx   X   0    v = v(INP) - v(INN) + offset
 Bout OUT VREF v = g * v(X) + q * v(X) * v(X) - k * v(X) * v(X) * v(X)
 .ends wb_analog

@@ -25,7 +25,7 @@ Vok BIAS_OK AVSS 1.8
 .ends wb_bias
 
 .subckt wb_core AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP_O GP_G
-+ GN_O GN_G
++ GN_O GN_G SEL4 SEL4_N SEL8 SEL8_N SEL16 SEL16_N
 Rout OUT VREF 1k
 
 * P loop
