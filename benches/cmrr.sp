@@ -26,7 +26,12 @@ Rsen   en_d    BIAS_EN_D 1k
 Vcl    clamp_d 0 0
 Rscl   clamp_d CLAMP_D 1k
 
-Xdut AVDD 0 DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D wb_analog
+* gain 32
+Vgs1   GAIN_SEL1_D 0 0
+Vgs0   GAIN_SEL0_D 0 0
+
+Xdut AVDD 0 DVDD INP INN OUT VREF BIAS_EN_D CLAMP_D BIAS_OK_D GAIN_SEL1_D GAIN_SEL0_D
++    wb_analog
 Cload OUT 0 2p
 
 .control

@@ -56,7 +56,9 @@ XDCN2  CN1  VCN  0    0    sky130_fd_pr__nfet_01v8 W={bias_w_cnd} L={bias_l_cnd}
 + ad={bias_w_cnd*0.29} as={bias_w_cnd*0.29} pd={2*bias_w_cnd+0.58} ps={2*bias_w_cnd+0.58}
 
 * both loops closed
-Xdut AVDD 0 INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP GP GN GN wb_core
+* 4-unit tap, gain 32
+Xdut AVDD 0 INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP GP GN GN
++    AVDD 0 0 AVDD 0 AVDD wb_core
 Cload OUT 0 2p
 
 .control

@@ -25,7 +25,9 @@ CADC  out   0      2p
 * Device under test
 * ----------------------------------------------------------------------------
 XBIAS avdd 0 vref en vbn vcn vbp vcp vcpc bias_ok wb_bias
-XCORE avdd 0 inp inn out vref en vbn vcn vbp vcp vcpc gp_o gp_g gn_o gn_g wb_core
+* 4-unit tap, gain 32
+XCORE avdd 0 inp inn out vref en vbn vcn vbp vcp vcpc gp_o gp_g gn_o gn_g
++     avdd 0 0 avdd 0 avdd wb_core
 
 * Tian probes, one at each loop break
 VPP   gp_g  gp_o   dc 0 ac 0

@@ -33,7 +33,9 @@ Vinp   inp_s  0      0.905
 Vinn   inn_s  0      0.895
 Rinp   inp_s  INP    2.5k
 Rinn   inn_s  INN    2.5k
-Xcore  AVDD 0 INP INN OUT VREF EN VBN VCN VBP VCP VCPC GP GP GN GN wb_core
+* 4-unit tap, gain 32
+Xcore  AVDD 0 INP INN OUT VREF EN VBN VCN VBP VCP VCPC GP GP GN GN
++       AVDD 0 0 AVDD 0 AVDD wb_core
 Cadc   OUT    0      2p
 
 .control

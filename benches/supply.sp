@@ -27,7 +27,13 @@ Rrst   rst_s RST_N 1k
 Ven    en_s  0 pwl(0 0 30u 0 30.005u {vaon})
 Ren    en_s  EN 1k
 
-Xchannel AVDD 0 DVDD INP INN OUT VREF EN CLK RST_N READY wb_channel
+* gain 32
+Vgain1 gain1_s 0 0
+Rgain1 gain1_s GAIN1 1k
+Vgain0 gain0_s 0 0
+Rgain0 gain0_s GAIN0 1k
+
+Xchannel AVDD 0 DVDD INP INN OUT VREF EN CLK RST_N READY GAIN1 GAIN0 wb_channel
 Cadc   OUT 0 2p
 
 .control
