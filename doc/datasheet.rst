@@ -11,10 +11,11 @@ wickbridge datasheet
 
 wickbridge is a microwatt front end for a resistive pressure or strain
 bridge, built as a hard macro on SKY130 with 1.8 V devices only. It
-amplifies the bridge difference by a fixed gain of 32, so a full scale of
-±10 mV in gives ±0.32 V out around the 0.9 V reference (VREF). It draws at
-most 24 uA from AVDD in operation and less than 200 nA with EN low, and
-OUT is valid within 50 us of EN rising. A sensor hub wakes the channel,
+amplifies the bridge difference by a gain of 32, 64 or 128 selected by
+GAIN[1:0] (section 2.1). At 32 a full scale of ±10 mV in gives ±0.32 V
+out around the 0.9 V reference (VREF). It draws at most 24 uA from AVDD in
+operation and less than 200 nA with EN low, and at 32 OUT is valid within
+50 us of EN rising. A sensor hub wakes the channel,
 takes one reading at READY and powers it down again.
 
 The amplifier works in current mode. Two buffer loops copy the bridge
@@ -33,15 +34,16 @@ The signal path and the blocks are shown below.
 
 .. code-block:: text
 
-    INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ──────────────► OUT ── Ro ── VREF
-     A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                                 │
-              └────────┘  Cc │ node A          │                                 ├── wb_clamp ── VREF
-                        ◄────┤   Rg (4 units)  │                                 └── 2 pF ADC
-    INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM sinks I_B − i from OUT
+    INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ──► IOP ─┬─ steering ─► TAP4 / TAP8 / TAP16 of Ro ── VREF
+     A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                          │                    │
+              └────────┘  Cc │ node A          │                          │                    └── sense ──► OUT ──┬── wb_clamp ── VREF
+                        ◄────┤   Rg (4 units)  │                          │                                        └── 2 pF ADC
+    INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM ──► ION ─┘ (steered to the same tap)
      B ───►(+)│ wb_ota ├────►│ MPB + cascode   │
               └────────┘     └─────────────────┘   cascoded sinks I_B on A and B
 
-    wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
+    wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP, GAIN_SEL[1:0] through wb_lvlshift, READY ──► hub
+    wb_tapsel ──► SEL4, SEL8, SEL16 and their inverses to the steering and sense switches
 
 The cells of the macro are listed in the following table.
 
@@ -54,16 +56,18 @@ The cells of the macro are listed in the following table.
    * - wb_ota
      - folded-cascode OTA with an NMOS input pair in weak inversion
    * - wb_core
-     - both OTAs, main devices, copies, sinks, mirror, Rg, Ro and the
-       compensation of each loop (a cross-coupled Miller capacitor with a
+     - both OTAs, main devices, copies, sinks, mirror, Rg, the tapped Ro
+       string with its steering and sense switches, and the compensation of each loop (a cross-coupled Miller capacitor with a
        nulling resistor, and a capacitor to the OTA cascode source)
    * - wb_bias
      - beta-multiplier reference, start-up, power-down switches, bias and
        cascode lines, BIAS_OK
    * - wb_lvlshift
-     - DVDD to AVDD shifter for BIAS_EN and CLAMP
+     - DVDD to AVDD shifter for BIAS_EN, CLAMP and the two GAIN_SEL bits
    * - wb_lvlshift_ok
      - AVDD to DVDD shifter for BIAS_OK, which reads low with AVDD at 0 V
+   * - wb_tapsel
+     - AVDD decoder of the two GAIN_SEL bits into one selected tap
    * - wb_clamp
      - transmission gate from OUT to VREF
    * - wb_analog
@@ -97,7 +101,8 @@ The pins of the macro are listed in the following table.
    * - INP, INN
      - input
      - analog
-     - bridge outputs, 0.9 V common mode, ±10 mV full scale
+     - bridge outputs, 0.9 V common mode, full scale of each gain in
+       section 2.1
    * - VREF
      - input
      - analog
@@ -106,7 +111,7 @@ The pins of the macro are listed in the following table.
    * - OUT
      - output
      - analog
-     - VREF ± 0.32 V at full scale into 2 pF
+     - VREF ± 0.32 V at full scale at 32 into 2 pF (section 2.1)
    * - EN
      - input
      - DVDD
@@ -119,11 +124,78 @@ The pins of the macro are listed in the following table.
      - input
      - DVDD
      - always-on reset, active low
+   * - GAIN[1:0]
+     - input
+     - DVDD
+     - gain select, asynchronous to CLK, latched when the channel leaves
+       OFF (section 2.1)
    * - READY
      - output
      - DVDD
      - OUT is valid. The clamp engages one clock after READY falls, so OUT
        may still be sampled on that edge.
+
+2.1 Gain modes
+--------------
+
+Ro is a string of sixteen res_high_po units from VREF, tapped after 4, 8
+and 16 units. Both current outputs are steered to the selected tap by
+switches in series with their cascode drains, and OUT senses the same tap
+through a switch that carries no current in READY, so the gain is
+2·n·R_unit/Rg, a ratio of one unit. The unused part of the string carries
+no current. The clamp holds OUT, and through the closed sense switch the
+selected tap, at VREF. The loops, Rg and the bias are the same in every
+mode, so the input-referred noise and offset are those of gain 32.
+
+The sequencer synchronises GAIN, latches it when the channel leaves OFF
+and holds it until the channel returns to OFF, so a change while the
+channel is awake takes effect at the next wake-up. A change in OFF starts
+the OFF count again. In OFF the latched code is 00. The full scale at 64
+and 128 is set so that full scale plus a 3-sigma offset (1.04 mV, the
+largest offset sigma over the corners being 348 uV) times the gain stays
+inside the 0.37 V that the output holds at 1.62 V. The modes are listed
+in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 10 10 18 18 16 18
+
+   * - GAIN
+     - Gain
+     - Ro tap
+     - Full scale
+     - OUT at full scale
+     - READY count
+     - EN to READY, worst corner
+   * - 00
+     - 32
+     - 4 units
+     - ±10 mV
+     - VREF ± 0.32 V
+     - 12 clocks
+     - 47.3 us
+   * - 01
+     - 64
+     - 8 units
+     - ±4.7 mV
+     - VREF ± 0.30 V
+     - 14 clocks
+     - 49.3 us
+   * - 10, 11
+     - 128
+     - 16 units
+     - ±1.8 mV
+     - VREF ± 0.23 V
+     - 22 clocks
+     - 57.3 us
+
+The specification's wake-up limit of 50 us is written for the fixed gain
+of 32, which every bench of a locked row keeps. At 128 the output time
+constant is four times that at 32, so gain 128 has its own rows (at most
+55 us from EN to OUT within 0.5%, and at most 60 us to READY). The rows at
+each gain are given in section 3 with the rest. The common-mode step moves
+OUT four times as much at 128 as at 32 for the same current error, and
+its rows at 128 are pending (section 8).
 
 3 Electrical characteristics
 ============================
@@ -313,7 +385,8 @@ listed in the following table.
      - 1
      - 0
      - 0
-     - N_READY clocks have passed, or back to BIAS if BIAS_OK falls
+     - the READY count of the latched gain has passed, or back to BIAS if
+       BIAS_OK falls
    * - READY
      - 1
      - 0
@@ -343,40 +416,60 @@ The counts and the measured timing are given in the following table.
      -
      -
      -
-   * - CLAMP release to READY, N_READY
+   * - CLAMP release to READY at 32, N_READY_32
      - 12 clocks
      - 12.0 us
      - 12.0 us
+     -
+   * - CLAMP release to READY at 64, N_READY_64
+     - 14 clocks
+     -
+     -
+     -
+   * - CLAMP release to READY at 128, N_READY_128
+     - 22 clocks
+     -
+     -
      -
    * - EN rising to CLAMP release
      -
      - 34.3 us
      - 35.3 us
      -
-   * - EN rising to READY
+   * - EN rising to READY at 32
      -
      - 46.3 us
      - 47.3 us
      - 50 us
+   * - EN rising to READY at 128
+     -
+     - 56.3 us
+     - 57.3 us
+     - 60 us
    * - READY falling to the clamp engaged
      - 1 clock
      - 1.00 us
      - 1.00 us
      - at least 0.5 us
 
-The measured times are from the channel bench of the ``make plots`` run of
-2026-12-25 (Figure 2), in which EN falls at 75 us.
+The measured times at 32 are from the channel bench of the ``make plots``
+run of 2026-12-25 (Figure 2), in which EN falls at 75 us, and those at 128
+from the channel_taps bench on the drawn core under ``signoff sim`` on
+2026-12-25.
 
 6.1 Verification of the sequencer
 ---------------------------------
 
 A self-checking testbench runs rtl/wb_seq.sv in Icarus against a reference
-model of its states and counts, compared in the middle of every clock, and
+model of its states, counts and latched gain, compared in the middle of
+every clock, and
 drives it from a behavioural model of the analog side. It covers a normal
-wake-up with every count checked, EN falling in every state, EN pulses
-shorter than a clock, BIAS_OK falling in SETTLE and in READY, BIAS_OK never
-rising, reset in every state and 400 random steps. A separate reset test
-holds RST_N low from time zero with EN unknown and BIAS_OK undriven, and
+wake-up at each gain with every count checked, EN falling in every state,
+EN pulses shorter than a clock, BIAS_OK falling in SETTLE and in READY,
+BIAS_OK never rising, GAIN changing in every state and within 1 ns of the
+edge that leaves OFF, reset in every state and 400 random steps. A
+separate reset test holds RST_N low from time zero with EN and GAIN
+unknown and BIAS_OK undriven, and
 counts every output sample that is not 0 or 1. The sequencer also passes
 the stock OpenROAD flow on sky130hd at 1 MHz, with the slow
 (ss_100C_1v60) and fast (ff_n40C_1v95) Liberty and a derate of 5%. The

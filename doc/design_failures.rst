@@ -641,3 +641,65 @@ same commit.
      - 23.32 uA
      - tt_027C_1v80
      - met
+
+9 Programmable second gain
+==========================
+
+These failures were met while the tapped Ro string, the tap switches and
+the GAIN latch were built, with single benches under ``signoff sim`` on the
+schematic and on the drawn core, one corner at a time.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failure
+     - Cause
+     - Fix
+   * - F39
+     - A 20 mV common-mode step at 128 and -1.8 mV moves OUT by 9.3 to
+       13.7 mV, against the project limit of 3.2 mV, and OUT takes 11.1 to
+       17.0 us to return within 0.5%, against 10 us (cmstep_taps bench,
+       drawn core, five corners). This is still open after three attempts.
+     - The mechanism of notes F17 and F21. The step's charge on nodes A and
+       B reaches OUT as a current error, which the 16-unit Ro turns into
+       four times the voltage of gain 32, and the slow differential tail
+       sets the recovery. Near zero input the two sides' transconductance
+       differs little, so the mirror's delay carries most of the peak.
+     - Three attempts were recorded (doc/attempts). (1) The copy gate
+       filter of note F17 raised the step at ss_000C_1v62 from 11.97 to
+       13.68 mV (schematic). (2) The direct Miller capacitor of note F21
+       gave 10.3 to 10.5 mV, and 7.7 us of recovery at
+       ff_085C_1v98_rc_high but 12.8 us at ss_000C_1v62, and it takes the
+       reading at READY at 32 over its row. (3) About 6 pF from OUT to VREF
+       gave 3.9 to 4.2 mV and 6.8 to 7.4 us, but a wake-up at 128 of
+       69.6 us and a reading at READY 5 to 6% off. None was kept, and both
+       rows stand in signoff/pending.
+   * - F40
+     - The first output resistance run at 128 gave -2000 MOhm at
+       tt_027C_1v80, and the string read 800.3 kOhm.
+     - The figure is a change of tens of microvolts at OUT, under the
+       default tolerance of an operating point (reltol 1e-3 of 0.23 V).
+     - The bench tightens reltol, vntol and abstol for that section and
+       takes the magnitude of the change, since either sign moves the gain
+       by Ro/r_out. The string then reads 796.0 kOhm, and the output
+       resistance is at least 447 MOhm at 1.62 V and 85 C.
+   * - F41
+     - Icarus stopped with "Sorry: cannot evaluate VEC4 expression" and a
+       segmentation fault while compiling the sequencer.
+     - The GAIN synchroniser was written as an unpacked array of two-bit
+       stages and assigned with an assignment pattern.
+     - Each stage is a register of its own (gain_meta, gain_sync).
+   * - F42
+     - The model bench fitted an output resistance of 226 kOhm at 32 at
+       ss_000C_1v62_rc_low, 60 kOhm above four units. The sense gates of
+       2 and 6 um were 44 kOhm at 0.9 V, 0 C and 1.62 V, so the clamp held
+       the selected tap only through them.
+     - At 0.9 V both halves of a standard gate sit near threshold at the
+       slow, cold corner, as in the clamp itself.
+     - The sense gates are 8 and 48 um, 8.0 kOhm at that corner and
+       1.9 kOhm at 85 C, so the tap stays within about 13 mV of VREF with
+       the full-scale current of gain 32 under the clamp. A low-threshold
+       gate (5 and 15 um at 0.35 um) gave 1.16 kOhm, but the device
+       primitives of the layout have no low-threshold implant yet.

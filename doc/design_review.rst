@@ -344,3 +344,76 @@ run that covers it.
        reworked design and stay printed as unmet with their figures in
        signoff/pending.
      - cmstep bench (cm_step, cm_recover); ramp bench (ramp_ready_valid)
+
+6 Review of the programmable second gain
+========================================
+
+The plan of the second gain was reviewed by hand before it was built, on
+the output range, the output time constant, the latch of GAIN and the
+offset that sets the input range at each gain. Each finding is listed in
+the following table with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - Gain 128 with +2.5 mV and a +0.77 mV offset sample drives OUT to
+       1.32 V, past the 1.27 V that the output stage holds at 1.62 V. The
+       loss Ro/r_out of the current outputs is four times larger at 128.
+     - serious
+     - Full scale is set per gain from the offset spread (L4). The two
+       current outputs are steered to the tap by switches in series with
+       their cascode drains, so the switches do not change the current, and
+       OUT senses the tap through a switch that carries no current in
+       READY.
+     - project rows gain_64, gain_128, full_scale_fit_64 and
+       full_scale_fit_128 over 20 samples at every corner at 0 and 85 C;
+       output_resistance_128 (at least 160 MOhm at 1.62 V and 85 C)
+   * - P2
+     - At ff_085C_1v98_rc_high the 16-unit Ro gives a time constant near
+       2.2 us, so the READY count of gain 32 leaves 0.43% from the RC
+       alone.
+     - serious
+     - The READY count is latched with GAIN: 12 clocks at 32, 14 at 64 and
+       22 at 128. N_CLAMP stays 28 at every gain.
+     - channel_taps bench (ready_time_128, ready_settled_128,
+       ready_settled_64, wake_time_128); sequencer bench (READY count per
+       gain)
+   * - P4
+     - GAIN changing inside the setup window of the edge that leaves OFF
+       can latch 00 or 11, or a metastable level.
+     - serious
+     - Each GAIN bit passes a two-flop synchroniser, and a change of the
+       synchronised GAIN restarts the N_OFF count, so the code that is
+       latched has been steady for N_OFF cycles. flow/wb_seq.sdc declares
+       GAIN asynchronous.
+     - sequencer bench (GAIN in every state, within 1 ns of the edge that
+       leaves OFF and of the two edges before it); reset test with GAIN
+       unknown; flow rows; planted fault gain_bits_swapped
+   * - L4
+     - An offset spread that grows with Rg moves the output past its range
+       at 64 and 128 with the full scale of the plan.
+     - serious
+     - With Rg of 4 units the offset sigma is at most 348 uV (3 sigma
+       1.04 mV), so the full scale is 4.7 mV at 64 and 1.8 mV at 128, which
+       keeps full scale plus 3 sigma inside 0.37 V.
+     - full_scale_fit_64 and full_scale_fit_128 with each sample's own
+       offset at every corner at 0 and 85 C
+   * - L5
+     - Gain 128 cannot meet the specification's 50 us wake-up, because the
+       output time constant is four times that at 32.
+     - serious
+     - The specification's limit is written for the fixed gain of 32, which
+       every locked bench keeps. Gain 128 has its own project rows, at most
+       55 us to 0.5% and 60 us to READY.
+     - channel_taps bench (wake_time_128, ready_time_128)
+
+The common-mode step at 128 (cm_step_128 and cm_recover_128) is missed
+after three recorded attempts (design failure note F39) and stands in
+signoff/pending with its figures.

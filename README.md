@@ -1,23 +1,24 @@
 # wickbridge
 
-wickbridge is a microwatt front end for a resistive pressure or strain bridge, built as a hard macro on SKY130 with 1.8 V devices only. It amplifies the bridge difference by a fixed gain of 32, draws at most 24 uA from its analog supply, sleeps below 200 nA and is ready within 50 us of EN. A sensor hub wakes the channel, takes one reading at READY and powers it down again.
+wickbridge is a microwatt front end for a resistive pressure or strain bridge, built as a hard macro on SKY130 with 1.8 V devices only. It amplifies the bridge difference by a gain of 32, 64 or 128 selected by GAIN[1:0], draws at most 24 uA from its analog supply, sleeps below 200 nA and is ready within 50 us of EN. A sensor hub wakes the channel, takes one reading at READY and powers it down again.
 
-The amplifier works in current mode. Two buffer loops copy the bridge difference across a gain resistor Rg, PMOS copies of the two loop currents are subtracted by an NMOS mirror, and the difference flows through a second resistor Ro to the hub's 0.9 V reference. The gain is 2Ro/Rg, a ratio of one res_high_po unit, and CMRR rests on the matching of the two loops rather than on resistor matching. A small sequencer on the always-on supply releases the bias, holds the output clamp while the loops settle and then raises READY.
+The amplifier works in current mode. Two buffer loops copy the bridge difference across a gain resistor Rg, PMOS copies of the two loop currents are subtracted by an NMOS mirror, and the difference flows through a tap of a second resistor string Ro to the hub's 0.9 V reference. The gain is 2Ro/Rg, a ratio of one res_high_po unit, and the tap of 4, 8 or 16 units sets it to 32, 64 or 128, and CMRR rests on the matching of the two loops rather than on resistor matching. A small sequencer on the always-on supply releases the bias, holds the output clamp while the loops settle and then raises READY.
 
 ## 1 Block diagram
 
 The signal path and the blocks are shown below.
 
 ```
- INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ─────────────────────────► OUT ── Ro ── VREF
-  A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                                            │
-           └────────┘  Cc │ node A          │                                            ├── wb_clamp ── VREF
-                     ◄────┤   Rg (4 units)  │                                            └── 2 pF ADC
- INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM sinks I_B − i from OUT
+ INP ──►(−)┌────────┐ GP  ┌─────────────────┐  I_B + i   copy ──► IOP ─┬─ steering ─► TAP4 / TAP8 / TAP16 of Ro (16 units) ── VREF
+  A ───►(+)│ wb_ota ├────►│ MPA + cascode   │                          │                    │
+           └────────┘  Cc │ node A          │                          │                    └── sense ──► OUT ──┬── wb_clamp ── VREF
+                     ◄────┤   Rg (4 units)  │                          │                                        └── 2 pF ADC
+ INN ──►(−)┌────────┐ GN  │ node B          │  I_B − i   copy ──► MND ══► MNM ──► ION ─┘ (steered to the same tap)
   B ───►(+)│ wb_ota ├────►│ MPB + cascode   │
            └────────┘     └─────────────────┘   cascoded sinks I_B on A and B
 
- wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP through wb_lvlshift, READY ──► hub
+ wb_bias ──► VBN VCN VBP VCP VCPC, BIAS_OK     wb_seq (DVDD) ──► BIAS_EN, CLAMP, GAIN_SEL[1:0] through wb_lvlshift, READY ──► hub
+ wb_tapsel ──► SEL4, SEL8, SEL16 and their inverses to the steering and sense switches
 ```
 
 The cells are listed in the following table.
@@ -25,14 +26,15 @@ The cells are listed in the following table.
 | Cell | Contents |
 |---|---|
 | wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
-| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, Ro, and the compensation of each loop (a cross-coupled Miller capacitor with Rz, and a capacitor to the OTA cascode source); drawn by layout/wb_core.py |
+| wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, the tapped Ro string with its steering and sense switches, and the compensation of each loop (a cross-coupled Miller capacitor with Rz, and a capacitor to the OTA cascode source); drawn by layout/wb_core.py |
 | wb_bias | beta-multiplier reference, start-up, power-down switches, bias lines, the OTA cascode line VCP and the core cascode line VCPC, BIAS_OK |
-| wb_lvlshift | DVDD to AVDD shifter for BIAS_EN and CLAMP |
+| wb_lvlshift | DVDD to AVDD shifter for BIAS_EN, CLAMP and the two GAIN_SEL bits |
 | wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
+| wb_tapsel | AVDD decoder of the two GAIN_SEL bits into one selected tap |
 | wb_clamp | transmission gate from OUT to VREF |
 | wb_analog | level above the analog cells |
 | wb_channel | top level: wb_analog and the sequencer in d_cosim |
-| wb_seq | rtl/wb_seq.sv, wake-up sequencer (OFF, BIAS, SETTLE, READY) |
+| wb_seq | rtl/wb_seq.sv, wake-up sequencer (OFF, BIAS, SETTLE, READY) and GAIN latch |
 
 ## 2 Results
 
@@ -74,12 +76,13 @@ The macro pins are listed below.
 |---|---|---|---|
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply and ground |
 | DVDD | supply | 1.62 to 1.98 V | always-on supply of the sequencer and shifter inputs |
-| INP, INN | input | analog | bridge outputs, 0.9 V common mode, ±10 mV full scale |
+| INP, INN | input | analog | bridge outputs, 0.9 V common mode, full scale ±10 mV at 32, ±4.7 mV at 64 and ±1.8 mV at 128 |
 | VREF | input | analog | 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA clamped |
-| OUT | output | analog | VREF ± 0.32 V at full scale into 2 pF |
+| OUT | output | analog | VREF ± 0.32 V at full scale at 32 (±0.30 V at 64, ±0.23 V at 128) into 2 pF |
 | EN | input | DVDD | wakes the channel, asynchronous to CLK |
 | CLK | input | DVDD | 1 MHz |
 | RST_N | input | DVDD | always-on reset, active low |
+| GAIN[1:0] | input | DVDD | 00 gain 32, 01 gain 64, 10 and 11 gain 128; asynchronous to CLK, latched when the channel leaves OFF |
 | READY | output | DVDD | OUT is valid; the clamp engages one clock after READY falls, so OUT may be sampled on that edge |
 
 ## 4 Set-up and sign-off
@@ -113,20 +116,25 @@ pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if mis
 
 ### 5.1 Bench
 
-benches/wb_seq_tb.sv runs rtl/wb_seq.sv in Icarus against a reference model of its own, which counts whole cycles in each state and, in BIAS, the run of edges that saw BIAS_OK high. The outputs are compared with the model in the middle of every cycle. A behavioural model of the analog side raises BIAS_OK 21.3 us after BIAS_EN (15 to 27 us in the random part), drops it 0.8 us after BIAS_EN falls and 1.5 us after AVDD falls. Every input change is placed off the clock edges, many of them within 0.5 ns of an edge. The cases are listed below, and each one adds checks of its own on the edge at which an output moves.
+benches/wb_seq_tb.sv runs rtl/wb_seq.sv in Icarus against a reference model of its own, which counts whole cycles in each state and, in BIAS, the run of edges that saw BIAS_OK high. The model keeps its own synchroniser stages for EN, BIAS_OK and GAIN, starts the OFF count again when the synchronised GAIN changes, latches the gain on the edge that leaves OFF and returns it to 00 on the edge that enters OFF. The outputs, GAIN_SEL among them, are compared with the model in the middle of every cycle. A behavioural model of the analog side raises BIAS_OK 21.3 us after BIAS_EN (15 to 27 us in the random part), drops it 0.8 us after BIAS_EN falls and 1.5 us after AVDD falls. Every input change is placed off the clock edges, many of them within 1 ns of an edge. The cases are listed below, and each one adds checks of its own on the edge at which an output moves.
 
 | Case | Checked |
 |---|---|
-| wake-up | BIAS_EN two edges after EN is sampled, CLAMP released N_CLAMP = 28 edges after BIAS_OK is synchronised, READY N_READY = 12 edges later |
-| EN falls in OFF, BIAS, SETTLE and READY | OFF is held N_OFF = 4 cycles, and READY falls one edge before CLAMP rises |
+| wake-up | BIAS_EN two edges after EN is sampled, CLAMP released N_CLAMP = 28 edges after BIAS_OK is synchronised, READY N_READY_32 = 12 edges later at GAIN = 00 |
+| wake-up at GAIN = 01, 10 and 11 | GAIN_SEL set on the edge on which BIAS_EN rises, READY N_READY_64 = 14 or N_READY_128 = 22 edges after CLAMP falls, 11 taken as 10 |
+| EN falls in OFF, BIAS, SETTLE and READY | OFF is held N_OFF = 4 cycles, READY falls one edge before CLAMP rises, and GAIN_SEL returns to 00 on the edge that enters OFF |
 | EN back with BIAS_OK still high | the clamp count runs from the entry into BIAS |
 | EN pulses shorter than a clock | no effect unless an edge samples the pulse, then one cycle of BIAS |
 | AVDD drop in SETTLE and in READY | back to BIAS through SETTLE, then a full wake-up |
 | BIAS_OK never rises | BIAS holds with the clamp on |
-| reset in every state | outputs at OFF at once, released near an edge and mid-cycle |
-| random sequence | 400 random EN changes, short pulses, AVDD drops and resets |
+| reset in every state | outputs at OFF and GAIN_SEL at 00 at once, released near an edge and mid-cycle |
+| GAIN changes in OFF with EN high | BIAS_EN rises N_OFF + 2 edges after the last change is sampled, also for a change from 10 to 11, and the last code is latched |
+| GAIN within 1 ns of the edge that leaves OFF or of the two edges before it | a change sampled two edges ahead of the exit holds OFF and is latched, and a later one neither holds OFF nor is latched |
+| GAIN changes in BIAS, SETTLE and READY | GAIN_SEL and the READY count of the latched gain hold, also through an AVDD dip back to BIAS |
+| GAIN changes between wake-ups | GAIN_SEL stays at 00 in OFF, and the next wake-up takes the last code |
+| random sequence | 400 random changes of EN and GAIN, short pulses of both, AVDD drops and resets |
 
-The bench prints each failure, then `checks` and `failures`, and ends with an error and no figure if no check was made or a watchdog of 40,000 cycles runs out. Every transition of the model must be taken at least once. The reset test (benches/wb_seq_reset_tb.sv) holds RST_N low from time zero with EN unknown, BIAS_OK undriven and the clock unknown for 300 ns, and counts in `unknown_outputs` every sample of BIAS_EN, CLAMP or READY that is not 0 or 1, during the reset and on each of 300 cycles after it.
+The bench prints each failure, then `checks` and `failures`, and ends with an error and no figure if no check was made or a watchdog of 40,000 cycles runs out. Every transition of the model must be taken at least once, every GAIN code must be latched at least once, and a GAIN change must hold OFF at least once. The reset test (benches/wb_seq_reset_tb.sv) holds RST_N low from time zero with EN and GAIN unknown, BIAS_OK undriven and the clock unknown for 300 ns, and counts in `unknown_outputs` every sample of BIAS_EN, CLAMP, READY or GAIN_SEL that is not 0 or 1, during the reset and on each of 300 cycles after it.
 
 ### 5.2 Flow
 
@@ -135,14 +143,14 @@ flow/flow.sh takes wb_seq through the stock ORFS flow on sky130hd into a build f
 | Item | Value |
 |---|---|
 | CLK | 1000 ns, uncertainty 0.25 ns for setup and 0.05 ns for hold |
-| EN, BIAS_OK | asynchronous, at most 10 ns to the first synchroniser stage, no hold check |
+| EN, BIAS_OK, GAIN | asynchronous, at most 10 ns to the first synchroniser stage, no hold check |
 | RST_N | released in step with CLK, input delay 0 to 200 ns (recovery and removal) |
 | outputs | output delay 0 to 200 ns, 10 fF load |
 | inputs | driven by sky130_fd_sc_hd__buf_2 |
 | derate | 0.95 early and 1.05 late, on cells and nets |
 | slow corner | sky130_fd_sc_hd__ss_100C_1v60 |
 | fast corner | sky130_fd_sc_hd__ff_n40C_1v95 |
-| die | 60 um by 60 um, holding 60 cells after synthesis, 12 of them flops (make flow of 2026-12-25) |
+| die | 60 um by 60 um, holding 85 cells after synthesis, 20 of them flops (make flow of 2026-12-25 on the sequencer with GAIN) |
 
 ## 6 Repository
 
