@@ -6,7 +6,7 @@ set -euo pipefail
 cd "$(dirname "$0")/.."
 
 config=benches/crossings.toml
-benches=(startup loop shift supply gain noise channel cmstep)
+benches=(startup loop shift supply gain gain_taps noise channel channel_taps cmstep)
 out=build/crossings
 mkdir -p "$out"
 
@@ -54,7 +54,7 @@ for line in "${crossings[@]}"; do
   done
 done
 
-# The output range is tightest hot at 1.62 V, so the gain bench runs there
+# The output range is tightest hot at 1.62 V, so the gain benches run there
 # again with the mismatch samples of the gain rows.
 hot_low=(
   "ff_hot_low      ff_085C_1v98          --at vdd=1.62 --at vaon=1.62"
@@ -63,7 +63,9 @@ hot_low=(
 )
 for line in "${hot_low[@]}"; do
   read -r label corner extra <<< "$line"
-  run "$label gain, samples" "$out/$label.gain_samples.log" "^row" \
-    signoff sim $config gain --corner $corner $extra --out $out/$label/gain_samples
+  for bench in gain gain_taps; do
+    run "$label $bench, samples" "$out/$label.${bench}_samples.log" "^row" \
+      signoff sim $config $bench --corner $corner $extra --out $out/$label/${bench}_samples
+  done
 done
 exit $status

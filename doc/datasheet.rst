@@ -208,11 +208,11 @@ the table gives the worst of those corners with the range over corners and
 samples. Rows with samples hold over 20 mismatch samples with fixed seeds
 at each corner. In the Source column, extracted layout means that the bench
 simulated the capacitance-only extraction of the drawn wb_core, with
-wb_bias, the shifters and the clamp from their schematics and estimated
-wire loads. Stretch rows are printed and gate nothing, and the offset rows
-carry no limit because the offset is left untrimmed. The table is written
-by doc/datasheet_tables.py (``make datasheet``) from the sign-off run that
-it names.
+wb_bias, the shifters, the tap decoder and the clamp from their schematics
+and estimated wire loads. Stretch rows are printed and gate nothing, and
+the offset rows carry no limit because the offset is left untrimmed. The
+table is written by doc/datasheet_tables.py (``make datasheet``) from the
+sign-off run that it names.
 
 .. include:: datasheet_characteristics.rst
 
@@ -222,8 +222,12 @@ it names.
 The Verilog-A model (model/wb_channel.va) carries the gain, offset and DC
 transfer curve of the channel with its output limits, a first pole and a
 complex pole pair with two zeros, the output resistance and capacitance,
-and white and 1/f input noise. The model bench runs the transistors at each
-corner, fits the parameters and then runs the model through OSDI against
+and white and 1/f input noise. Two inputs carry the gain setting, and the
+gain, offset, curve, output limits, output resistance and capacitance are
+fitted at each gain, while the loop response and the noise, which the tap
+does not change, are shared. The model bench runs the transistors at each
+corner and at each gain, fits the parameters and then runs the model
+through OSDI against
 the same source impedances and load, so every figure below comes from the
 model and was fitted in the same run. The fitted parameters are given in
 the following table.
@@ -231,7 +235,8 @@ the following table.
 .. include:: datasheet_model.rst
 
 The model follows the transistors within 0.02% of full scale inside
-±10 mV. Between 20 and 30 mV, where the transistors leave the linear range,
+±10 mV at 32, and its full-scale gain at 64 and 128 within 0.04% of theirs.
+Between 20 and 30 mV, where the transistors leave the linear range,
 it is 10 to 40 mV off, so it is not meant for readings beyond full scale.
 The noise is that of nominal devices, and the offset of the table is the
 systematic one. The mismatch offset is given by the offset rows above.
@@ -346,12 +351,17 @@ The drawn core is shown below with its metal, via and MIM layers.
    Figure 6. Layout of wb_core, drawn by layout/wb_core.py and pictured
    by layout/plot.py.
 
-The core measures 241.8 um by 324.4 um, an area of 78,444 um² by the LVS
-figure, and carries 7.8 pF of extracted wiring capacitance (the sum of the
-capacitors in ``signoff extract``'s netlist of 2026-12-25). It passes the
-kit's KLayout DRC deck, Magic's full rules and netgen LVS under
-``signoff run`` on its own configuration. wb_bias, the shifters and the
-clamp are not drawn yet.
+The core measures 241.8 um by 334.7 um, an area of 80,955 um² by the LVS
+figure, and carries 8.0 pF of extracted wiring capacitance (the sum of the
+capacitors in ``signoff extract``'s netlist of 2026-12-25). The sixteen Ro
+units and four Rg units share one row with a dummy at each end, and Rg and
+each group of Ro units between two taps are placed symmetrically about the
+middle of the row, so a linear gradient leaves the ratio unchanged at every
+tap. The steering and sense switches sit beside the top of the string, and
+the six tap select lines are labelled on metal 2 at the right edge. It
+passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under
+``signoff run`` on its own configuration. wb_bias, the shifters, the tap
+decoder and the clamp are not drawn yet.
 
 6 Sequencer
 ===========

@@ -66,7 +66,7 @@ At the crossings between the corners (`make crossings`, doc/crossings.rst) every
 
 The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner at 0 and 85 C, its mean lies between -50 and -38 uV, its standard deviation between 275 and 348 uV, and the samples lie between -616 and 486 uV.
 
-The Verilog-A model (model/wb_channel.va) is fitted at every corner from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 241.8 um by 324.4 um, an area of 78,444 um2 by the LVS figure, with 7.8 pF of extracted wiring capacitance.
+The Verilog-A model (model/wb_channel.va) carries the gain setting and is fitted at every corner and at each gain from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs at 32 and within 0.04 % at 64 and 128. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 241.8 um by 334.7 um, an area of 80,955 um2 by the LVS figure, with 8.0 pF of extracted wiring capacitance (`signoff extract` of 2026-12-25). The sixteen Ro units share the resistor row with the four Rg units, Rg and each group of Ro units between two taps symmetrical about its middle, with the steering and sense switches beside the top of the string.
 
 ## 3 Pins
 
