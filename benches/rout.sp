@@ -71,7 +71,10 @@ let reading = v(out) - v(vref)
 
 * The string alone, with the core powered down and two test currents, so
 * that leakage cancels. The sense switch adds about 1 kOhm at 85 C, where
-* the row is taken, and up to 8 kOhm cold.
+* the row is taken, and up to 8 kOhm cold. The reading is about 0.2 V, and
+* with the core off some nodes float, which the tight current tolerance
+* would not let converge, so the tolerances return to ngspice's defaults.
+option reltol=1e-3 vntol=1e-6 abstol=1e-12
 alter vref dc = 0.9
 alter ven dc = 0
 alter itest dc = 0.1u

@@ -681,10 +681,11 @@ schematic and on the drawn core, one corner at a time.
        tt_027C_1v80, and the string read 800.3 kOhm.
      - The figure is a change of tens of microvolts at OUT, under the
        default tolerance of an operating point (reltol 1e-3 of 0.23 V).
-     - The bench tightens reltol, vntol and abstol for that section and
-       takes the magnitude of the change, since either sign moves the gain
-       by Ro/r_out. The string then reads 796.0 kOhm, and the output
-       resistance is at least 447 MOhm at 1.62 V and 85 C.
+     - The rout bench tightens reltol, vntol and abstol and takes the
+       magnitude of the change, since either sign moves the gain by the same
+       share. Its readings are taken from their own plots, because text
+       carries only six digits, about 1 uV at the tap. The string then reads
+       796.0 kOhm at tt_027C_1v80.
    * - F41
      - Icarus stopped with "Sorry: cannot evaluate VEC4 expression" and a
        segmentation fault while compiling the sequencer.
@@ -703,3 +704,16 @@ schematic and on the drawn core, one corner at a time.
        the full-scale current of gain 32 under the clamp. A low-threshold
        gate (5 and 15 um at 0.35 um) gave 1.16 kOhm, but the device
        primitives of the layout have no low-threshold implant yet.
+   * - F43
+     - The first CI run with the gain rows at 64 and 128 spent 60 to 95 s on
+       each of the 205 runs of their bench, about 40 minutes of the run.
+     - Every operating point of the channel goes through dynamic gmin
+       stepping, about 2 s each, and the bench took 24 of them (nine at each
+       gain and six for the output resistance). A DC sweep was slower,
+       because every point stepped gmin again (144 s a run), and larger
+       iteration limits (306 s) or a shunt on every node (137 s) did not
+       help.
+     - Each gain takes six points, and its gain over full scale is the mean
+       of the two readings around each end. The output resistance has a
+       bench of its own, which runs once at each corner. A run of the gain
+       bench takes 19 s.
