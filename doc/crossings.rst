@@ -198,3 +198,92 @@ are mended by the rework (wickbridge design review, section 5, X1), and each cas
 kept as a row: the lock's gain row runs at 0 and 85 C, and the project rows
 full_scale_fit and full_scale_fit_low_supply cover the end slope hot and
 cold and at 1.62 V with fast devices.
+
+3 Gain modes
+============
+
+The benches of the gain modes (gain_taps, channel_taps and rout) were run
+once at the same seven crossings on the design with the tapped Ro string
+(commit 99763c1), with the same ``signoff sim`` command and settings as
+section 1, on 2026-12-25. At the three crossings that are hot at 1.62 V the
+gain_taps bench ran again with the 20 mismatch samples of its rows. The
+other benches were not run again at the crossings on this design. The
+figures with nominal devices are given in the following table, where the
+end slope is the larger of 64 and 128 and the reading at READY the larger
+of the 128 and 64 wake-ups.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 11 11 10 11 11 11 11
+
+   * - Crossing
+     - gain 64 (V/V)
+     - gain 128 (V/V)
+     - end slope (%)
+     - wake at 128 (us)
+     - READY at 128 (us)
+     - reading at READY (%)
+     - r_out at 128 (MOhm)
+   * - ff hot low
+     - 63.92
+     - 127.82
+     - 0.170
+     - 44.67
+     - 56.26
+     - 0.004
+     - 498
+   * - ss hot
+     - 63.95
+     - 127.88
+     - 0.112
+     - 49.42
+     - 57.26
+     - 0.024
+     - 751
+   * - ss hot low passives
+     - 63.91
+     - 127.83
+     - 0.398
+     - 45.60
+     - 57.26
+     - 0.004
+     - 434
+   * - tt low passives
+     - 63.96
+     - 127.89
+     - 0.056
+     - 44.26
+     - 56.26
+     - 0.004
+     - 488
+   * - tt high passives
+     - 63.96
+     - 127.87
+     - 0.046
+     - 47.93
+     - 56.26
+     - 0.033
+     - 700
+   * - AVDD high
+     - 63.97
+     - 127.88
+     - 0.044
+     - 47.73
+     - 55.26
+     - 0.076
+     - 719
+   * - DVDD high
+     - 63.97
+     - 127.92
+     - 0.085
+     - 48.64
+     - 57.26
+     - 0.035
+     - 751
+
+With the mismatch samples, gain_64 lay between 63.33 and 64.92 V/V and
+gain_128 between 126.72 and 129.72 V/V at 3 sigma, and the end slope
+reached 0.89% at 64 and 0.53% at 128 at ss hot low passives, the sample
+that also sets full_scale_fit at 32. Every row of the gain modes was met at
+every crossing. The rout bench ran at 85 C and 1.62 V, the settings of its
+row, at every crossing but AVDD high, where it ran at 1.98 V.

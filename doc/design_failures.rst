@@ -717,3 +717,15 @@ schematic and on the drawn core, one corner at a time.
        of the two readings around each end. The output resistance has a
        bench of its own, which runs once at each corner. A run of the gain
        bench takes 19 s.
+   * - F44
+     - OUT at READY at 128 is 0.18% from its final value at
+       ff_085C_1v98_rc_high (channel_taps bench, drawn core), against the
+       design target of 0.1%.
+     - The slow tail of the differential loop (section 7.1), as at 32. The
+       output time constant of the 16-unit Ro, about 2 us there, has
+       settled by READY.
+     - Not mended. With a READY count of 24 clocks at 128 the reading was
+       0.114% at that corner (``signoff sim`` on a copy), and READY comes
+       two clocks later, 59.3 us after EN at ss_000C_1v62, 0.7 us inside
+       the 60 us row.
+       The count stays 22 clocks, which gives 0.18% with READY at 57.3 us.
