@@ -76,7 +76,7 @@ The rows of the higher gains are the project's own, from the same run, and are g
 
 The reading at READY at 128 stays 0.18 % from its final value at ff_085C_1v98_rc_high, against a design target of 0.1 %. The slow tail of the differential loop sets it, as at 32, and a longer READY count would take READY past the 60 us row at ss_000C_1v62 (doc/design_failures.rst, note F44). full_scale_fit_64 has the least margin of the new rows, on the mismatch sample that also sets full_scale_fit at 32.
 
-Five of the project's own rows are missed and stand in signoff/pending. Three carry out_of_reach with the records of their attempts in doc/attempts: the common-mode step on the bridge (cm_step, 38.4 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.5 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.52 % against 0.5 % at ff_085C_1v98_rc_high). The common-mode step at 128 (cm_step_128) and its recovery (cm_recover_128) have three recorded attempts each (note F39) and no out_of_reach, which is not given here. The other project rows at 32 are met, among them ready_time (47.26 us), ready_settled (0.32 %), reading_hold (1.00 us), full_scale_fit (0.67 % worst of 200 samples), full_scale_fit_low_supply (0.32 %) and model_fit_gain (31.98 V/V). The six planted faults of signoff/wickbridge.toml and the three of signoff/wb_core.toml are caught, the new ones being gain_bits_swapped (the two GAIN bits crossed in the sequencer, 3,348 failures of the sequencer bench) and ro_tap8_off_by_one (the 64 tap drawn one unit low, an LVS mismatch).
+Five of the project's own rows are missed and stand in signoff/pending. Three carry out_of_reach with the records of their attempts in doc/attempts: the common-mode step on the bridge (cm_step, 38.4 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.5 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.52 % against 0.5 % at ff_085C_1v98_rc_high). The common-mode step at 128 (cm_step_128) and its recovery (cm_recover_128) have three recorded attempts each (note F39) and carry no out_of_reach. The other project rows at 32 are met, among them ready_time (47.26 us), ready_settled (0.32 %), reading_hold (1.00 us), full_scale_fit (0.67 % worst of 200 samples), full_scale_fit_low_supply (0.32 %) and model_fit_gain (31.98 V/V). The six planted faults of signoff/wickbridge.toml and the three of signoff/wb_core.toml are caught, the new ones being gain_bits_swapped (the two GAIN bits crossed in the sequencer, 3,348 failures of the sequencer bench) and ro_tap8_off_by_one (the 64 tap drawn one unit low, an LVS mismatch).
 
 At the crossings between the corners, the benches of the gain modes (gain_taps, channel_taps and rout) were run once on this design (doc/crossings.rst, section 3), and every row of the gain modes is met at every crossing, with 20 mismatch samples at the three crossings that are hot at 1.62 V. The other benches were last run at the crossings on the design before the gain modes.
 
