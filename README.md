@@ -115,7 +115,7 @@ The specification's wake-up limit of 50 us is written for the fixed gain of 32, 
 
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release run of wb_core on 2026-12-25 at commit 99763c1 ended SIGNOFF PASS. At the release bars only a row with `out_of_reach` may stay unmet, and cm_step_128 and cm_recover_128 carry none, so the wickbridge release cannot end SIGNOFF OPEN or PASS while they stand, and the channel is not signed off.
+The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 on a fresh clone at commit 99763c1 ended SIGNOFF PASS for wb_core and SIGNOFF FAIL for wickbridge. At the release bars only a row with `out_of_reach` may stay unmet, and cm_step_128 and cm_recover_128 carry none, so its spec check failed on those two rows, with the three out-of-reach rows noted as such and every fault caught. The channel is not signed off.
 
 Two commands do all the set-up on a fresh machine.
 
