@@ -280,13 +280,4 @@ XON2   BIAS_OK CO      AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_logn} L={bias
 XON3   BIAS_OK ENB     AVSS AVSS sky130_fd_pr__nfet_01v8 W={bias_w_logn} L={bias_l_logn}
 + ad={bias_w_logn*0.29} as={bias_w_logn*0.29} pd={2*bias_w_logn+0.58} ps={2*bias_w_logn+0.58}
 
-* ----------------------------------------------------------------------------
-* Wire loads
-* ----------------------------------------------------------------------------
-Cwire_vbn  VBN  AVSS 100f
-Cwire_vcn  VCN  AVSS 100f
-Cwire_vbp  VBP  AVSS 100f
-Cwire_vcp  VCP  AVSS 100f
-Cwire_vcpc VCPC AVSS 100f
-
 .ends wb_bias

@@ -265,3 +265,59 @@ def mim(cell, x, y, width, length):
     middle = snap(y + length / 2)
     rect(cell, MET4, start_x - 0.4, middle - 0.4, start_x + (columns - 1) * 4.0 + 0.4, middle + 0.4)
     return middle
+
+
+# ----------------------------------------------------------------------------
+# MOS island with gates of several nets
+# ----------------------------------------------------------------------------
+# Series stacks and gates of different nets share one diffusion. Each run of
+# neighbouring gates on one net gets its own li strap.
+
+def island_gates(cell, x, y, width, lengths, gates, kind, sd=None):
+    """Draws the island; returns stripe centres and (net, x) of the first gate of each run.
+
+    sd can narrow the stripes of short gates, but a stripe stub then passes
+    too close to a gate contact above the diffusion, so the caller contacts
+    such a strap beside the island instead."""
+    sd = sd or stripe_width(lengths)
+    stripes, centres = [x + sd / 2], []
+    gap = GATE_GAP[kind]
+    strap = y + width + gap
+    cursor = x + sd
+    for length in lengths:
+        centre = cursor + length / 2
+        centres.append(centre)
+        rect(cell, POLY, cursor, y - 0.13, cursor + length, strap + 0.25)
+        if length < 0.27:
+            rect(cell, POLY, centre - 0.135, strap - 0.08, centre + 0.135, strap + 0.25)
+        rect(cell, LICON, centre - 0.085, strap, centre + 0.085, strap + 0.17)
+        cursor += length
+        stripes.append(cursor + sd / 2)
+        cursor += sd
+    rect(cell, DIFF, x, y, cursor, y + width)
+    rect(cell, NSDM if kind == "n" else PSDM, x - 0.125, y - 0.125, cursor + 0.125, y + width + 0.125)
+
+    # gate straps, one for each run
+    rect(cell, NPC, centres[0] - 0.185, strap - 0.1, centres[-1] + 0.185, strap + 0.27)
+    runs = []
+    for index, net in enumerate(gates):
+        if index and gates[index - 1] == net:
+            runs[-1][2] = centres[index]
+        else:
+            runs.append([net, centres[index], centres[index]])
+    for net, first, last in runs:
+        rect(cell, LI, first - 0.175, strap, last + 0.175, strap + 0.17)
+
+    # source and drain stripes
+    count = int(math.floor((width - 0.12 + 0.17) / 0.34))
+    offset = snap((width - (count * 0.34 - 0.17)) / 2)
+    first = snap(y + offset)
+    last = first + (count - 1) * 0.34 + 0.17
+    for sx in stripes:
+        for k in range(count):
+            cy = first + k * 0.34
+            rect(cell, LICON, sx - 0.085, cy, sx + 0.085, cy + 0.17)
+        rect(cell, LI, sx - 0.085, first - 0.08, sx + 0.085, last + 0.08)
+        cuts(cell, MCON, sx - 0.085, first, sx + 0.085, last, 0.17, 0.19)
+        rect(cell, MET1, sx - 0.13, first - 0.06, sx + 0.13, last + 0.06)
+    return stripes, [(net, first_x) for net, first_x, _ in runs]
