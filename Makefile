@@ -9,7 +9,9 @@ CORNER  ?= tt_027C_1v80
 TABLES  := build/tables/nfet_01v8.csv build/tables/pfet_01v8.csv
 SIZES   := build/sizes/wb_sizes.spice
 COSIM   := build/rtl/wb_seq.vvp
-GDS     := build/gds/wb_core.gds
+BLOCKS  := wb_core wb_bias wb_lvlshift wb_lvlshift_ok wb_tapsel wb_clamp
+GDS     := build/gds/wb_analog.gds
+LEF     := build/lef/wb_analog.lef
 MODEL   := build/model/wb_channel.osdi
 MODELFIT = build/signoff/wickbridge.sim.model/spec/model/$(CORNER)/fit.json
 
@@ -58,14 +60,24 @@ typ: netlist rtl $(GDS)
 	$(SIGNOFF) sim $(CONFIG) channel --corner $(CORNER)
 
 # ----------------------------------------------------------------------------
-# Core layout
+# Layout
 # ----------------------------------------------------------------------------
+# Each block script writes its own GDS. The macro places those GDS files, so
+# it is drawn again whenever a block is.
 
-$(GDS): layout/wb_core.py layout/devices.py cells/wb_sizes.spice
-	$(PYTHON) layout/wb_core.py --out $@
+build/gds/%.gds: layout/%.py layout/devices.py layout/wb_core.py $(wildcard layout/cells.py) cells/wb_sizes.spice
+	$(PYTHON) layout/$*.py --out $@
 
-layout: $(GDS)
-	$(SIGNOFF) run signoff/wb_core.toml
+$(GDS): layout/wb_analog.py layout/devices.py $(BLOCKS:%=build/gds/%.gds) $(wildcard cells/wb_*.spice)
+	$(PYTHON) layout/wb_analog.py --out $@
+
+$(LEF): layout/lef.py layout/wb_analog.py $(GDS)
+	$(PYTHON) layout/lef.py --gds $(GDS) --out $@
+
+layout: $(GDS) $(LEF)
+	@for config in $(BLOCKS) wb_analog; do \
+	  $(SIGNOFF) run signoff/$$config.toml || exit 1; \
+	done
 
 # ----------------------------------------------------------------------------
 # Crossings between the corners, run once outside CI
@@ -134,7 +146,7 @@ model: netlist rtl $(GDS) $(MODEL)
 test: $(TABLES)
 	$(PYTHON) -m pytest -q tests
 
-check: $(SIZES) rtl $(GDS) test
+check: $(SIZES) rtl $(GDS) $(LEF) test
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  echo "== signoff run $$config"; \

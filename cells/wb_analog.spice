@@ -24,21 +24,4 @@ Xcore  AVDD AVSS INP INN OUT VREF BIAS_EN VBN VCN VBP VCP VCPC GP GP GN GN
 * output clamp
 Xclamp AVDD AVSS CLAMP OUT VREF wb_clamp
 
-* ----------------------------------------------------------------------------
-* Estimated wire loads
-* ----------------------------------------------------------------------------
-* Nets between the cells. Wiring inside wb_core comes from its extraction.
-Cwire_out  OUT  AVSS 100f
-Cwire_vbn  VBN  AVSS 100f
-Cwire_vcn  VCN  AVSS 100f
-Cwire_vbp  VBP  AVSS 100f
-Cwire_vcp  VCP  AVSS 100f
-Cwire_vcpc VCPC AVSS 100f
-Cwire_s4   SEL4    AVSS 50f
-Cwire_s4n  SEL4_N  AVSS 50f
-Cwire_s8   SEL8    AVSS 50f
-Cwire_s8n  SEL8_N  AVSS 50f
-Cwire_s16  SEL16   AVSS 50f
-Cwire_s16n SEL16_N AVSS 50f
-
 .ends wb_analog
