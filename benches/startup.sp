@@ -38,16 +38,21 @@ Xcore  AVDD 0 INP INN OUT VREF EN VBN VCN VBP VCP VCPC GP GP GN GN
 +       AVDD 0 0 AVDD 0 AVDD wb_core
 Cadc   OUT    0      2p
 
+* I_REF from a copy of XRR2 held at its drop (RM to AVSS), within the
+* mismatch of one unit, which also reads the extracted block
+Erep   rep    0      xbias.rm 0 1
+Vrep   rep    rep_r  0
+Xrep   rep_r  0      0       sky130_fd_pr__res_high_po W={bias_w_res} L={bias_l_res}
+
 .control
 set num_threads=1
-save v(avdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(bias_ok) i(vbias)
-+ @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(avdd) v(en) v(vbn) v(vcn) v(vbp) v(vcp) v(bias_ok) i(vbias) i(vrep)
 
 * ----------------------------------------------------------------------------
 * Run 1: steady supply
 * ----------------------------------------------------------------------------
 tran 10n 170u
-let iref = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref = i(vrep)
 let idd = i(vbias)
 meas tran iref_en find iref at=25u
 meas tran iref_reen find iref at=164u
@@ -98,9 +103,9 @@ echo "vcp_v = $&vcp_fin"
 * ----------------------------------------------------------------------------
 alterparam sramp = 1
 reset
-save v(avdd) v(bias_ok) @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+save v(avdd) v(bias_ok) i(vrep)
 tran 10n 125u
-let iref_r = @m.xbias.xmn1.msky130_fd_pr__nfet_01v8[id]
+let iref_r = i(vrep)
 meas tran iref_ramp find iref_r at=120u
 let ok_rise = v(bias_ok) - 0.5 * v(avdd) - 0.05
 meas tran t_ok when ok_rise=0 rise=1

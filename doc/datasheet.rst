@@ -197,6 +197,117 @@ each gain are given in section 3 with the rest. The common-mode step moves
 OUT four times as much at 128 as at 32 for the same current error, and
 its rows at 128 are pending (section 8).
 
+2.2 Macro pins
+--------------
+
+The hard macro wb_analog holds the analog part of the channel. The
+sequencer stays soft, so EN, CLK, RST_N, GAIN[1:0] and READY are pins of
+the synthesised wb_seq, which drives the macro's DVDD logic pins. The
+analog pins and the supplies are on the top edge and the logic pins on the
+left edge. Its pins are listed in the following table, with the centre of
+each pin shape in the macro's own coordinates (origin at the lower left).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 10 10 12 12 28
+
+   * - Pin
+     - Direction
+     - Metal
+     - Edge
+     - x (um)
+     - y (um)
+     - Connects to
+   * - AVSS
+     - ground
+     - met4
+     - top
+     - 11.50
+     - 552.38
+     - analog ground, the hub's substrate
+   * - AVDD
+     - power
+     - met4
+     - top
+     - 16.50
+     - 550.88
+     - analog supply
+   * - INP
+     - input
+     - met4
+     - top
+     - 22.90
+     - 553.38
+     - bridge
+   * - INN
+     - input
+     - met4
+     - top
+     - 230.44
+     - 553.38
+     - bridge
+   * - OUT
+     - output
+     - met4
+     - top
+     - 240.34
+     - 553.38
+     - ADC input
+   * - VREF
+     - input
+     - met4
+     - top
+     - 246.64
+     - 553.38
+     - ADC reference
+   * - BIAS_EN_D
+     - input
+     - met3
+     - left
+     - 0.75
+     - 362.14
+     - wb_seq BIAS_EN
+   * - BIAS_OK_D
+     - output
+     - met3
+     - left
+     - 0.75
+     - 363.14
+     - wb_seq BIAS_OK
+   * - CLAMP_D
+     - input
+     - met3
+     - left
+     - 0.75
+     - 364.14
+     - wb_seq CLAMP
+   * - DVDD
+     - power
+     - met3
+     - left
+     - 0.75
+     - 366.14
+     - always-on supply
+   * - GAIN_SEL0_D
+     - input
+     - met3
+     - left
+     - 0.75
+     - 368.14
+     - wb_seq GAIN_SEL[0]
+   * - GAIN_SEL1_D
+     - input
+     - met3
+     - left
+     - 0.75
+     - 369.14
+     - wb_seq GAIN_SEL[1]
+
+The LEF abstract layout/wb_analog.lef is written by layout/lef.py from the
+drawn macro. It is CLASS BLOCK, gives each pin on its own metal, and
+covers li1 to metal 4 with obstructions everywhere else, so the hub can
+route over the macro on metal 5 only.
+
 3 Electrical characteristics
 ============================
 
@@ -207,9 +318,10 @@ ss_000C_1v62_rc_low and ff_085C_1v98_rc_high unless it names its own, and
 the table gives the worst of those corners with the range over corners and
 samples. Rows with samples hold over 20 mismatch samples with fixed seeds
 at each corner. In the Source column, extracted layout means that the bench
-simulated the capacitance-only extraction of the drawn wb_core, with
-wb_bias, the shifters, the tap decoder and the clamp from their schematics
-and estimated wire loads. Stretch rows are printed and gate nothing, and
+simulated the capacitance-only extraction of the whole drawn macro
+wb_analog, or of the drawn blocks that it instantiates alone (wb_core and
+wb_bias in the loop and startup benches, wb_lvlshift_ok in the shift
+bench, and each block in the bench of its own configuration). Stretch rows are printed and gate nothing, and
 the offset rows carry no limit because the offset is left untrimmed. The
 table is written by doc/datasheet_tables.py (``make datasheet``) from the
 sign-off run that it names.
@@ -343,25 +455,146 @@ The model's integral nonlinearity over ±10 mV is given in section 3.2.
 5 Layout
 ========
 
-The drawn core is shown below with its metal, via and MIM layers.
+wickbridge is delivered as the hard macro wb_analog, 263.84 um by
+553.88 um, an area of 146,136 um² by the LVS figure. Every analog block is
+drawn by its own script in layout/ from the device primitives of
+layout/devices.py, and layout/wb_analog.py places the blocks, draws the
+supply rings and straps, runs the wires between the blocks on tracks fixed
+in the script and puts the pins at the edge. The sequencer is not part of
+the macro. The hub synthesises rtl/wb_seq.sv in its always-on domain
+(section 6) and connects it to the macro's DVDD pins (section 2.2).
+
+.. figure:: wb_analog_layout.png
+   :width: 45%
+
+   Figure 6. Layout of the macro wb_analog, drawn by layout/wb_analog.py
+   and pictured by layout/plot.py.
+
+wb_core sits at the bottom. Above it a row holds the five shifters, the
+tap decoder and the clamp, with their ports facing up into one channel of
+metal 3 tracks, and wb_bias is placed mirrored above the channel with its
+ports facing down. The AVSS ring runs outside the AVDD ring, on metal 3
+along the top and bottom edges and on metal 4 up the sides. The loop-break
+pairs GP_O and GP_G, and GN_O and GN_G, are joined by short metal 1 bars
+at the top edge of wb_core, so the loop bench keeps its probes outside the
+extracted core. INP, INN, OUT and VREF rise on metal 4 to the top edge.
+The drawn blocks are listed in the following table, with the sizes and
+wiring capacitance of ``signoff run`` on each block's configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 14 14 16 18
+
+   * - Block
+     - Script
+     - Width (um)
+     - Height (um)
+     - Area (um²)
+     - Wiring (fF)
+   * - wb_core
+     - layout/wb_core.py
+     - 241.8
+     - 334.7
+     - 80,955
+     - 8,000
+   * - wb_bias
+     - layout/wb_bias.py
+     - 216.74
+     - 162.24
+     - 35,164
+     - 2,210
+   * - wb_lvlshift
+     - layout/wb_lvlshift.py
+     - 30.13
+     - 9.37
+     - 282
+     - 26
+   * - wb_lvlshift_ok
+     - layout/wb_lvlshift_ok.py
+     - 23.82
+     - 7.84
+     - 187
+     - 15
+   * - wb_tapsel
+     - layout/wb_tapsel.py
+     - 31.64
+     - 10.04
+     - 318
+     - 41
+   * - wb_clamp
+     - layout/wb_clamp.py
+     - 47.14
+     - 16.20
+     - 763
+     - 150
+   * - wb_analog
+     - layout/wb_analog.py
+     - 263.84
+     - 553.88
+     - 146,136
+     - 11,292
+
+The core is drawn as before. Each input pair is a common-centroid quad,
+the sixteen Ro units and four Rg units share one row with a dummy at each
+end, and Rg and each group of Ro units between two taps are placed
+symmetrically about the middle of the row, so a linear gradient leaves the
+ratio unchanged at every tap. The core is shown below.
 
 .. figure:: wb_core_layout.png
    :width: 70%
 
-   Figure 6. Layout of wb_core, drawn by layout/wb_core.py and pictured
+   Figure 7. Layout of wb_core, drawn by layout/wb_core.py and pictured
    by layout/plot.py.
 
-The core measures 241.8 um by 334.7 um, an area of 80,955 um² by the LVS
-figure, and carries 8.0 pF of extracted wiring capacitance (the sum of the
-capacitors in ``signoff extract``'s netlist of 2026-12-25). The sixteen Ro
-units and four Rg units share one row with a dummy at each end, and Rg and
-each group of Ro units between two taps are placed symmetrically about the
-middle of the row, so a linear gradient leaves the ratio unchanged at every
-tap. The steering and sense switches sit beside the top of the string, and
-the six tap select lines are labelled on metal 2 at the right edge. It
-passes the kit's KLayout DRC deck, Magic's full rules and netgen LVS under
-``signoff run`` on its own configuration. wb_bias, the shifters, the tap
-decoder and the clamp are not drawn yet.
+In wb_bias the two reference units sit
+symmetrically about the VBP source unit among the fourteen units of the
+VCPC line, with a dummy at each end of the row. The reference pair is
+split over three rows about one axis, with the four K devices (XMN2A to
+XMN2D) in the middle row in a p-well isolated by deep n-well, because
+their bulk is the resistor midpoint RM. The PMOS mirror row interleaves
+the VBP diodes with XMP1, XFBN and XMP2. The BIAS_OK divider is drawn as
+50 units of 138 um with a dummy at each end, and the units above and
+below the tap alternate, so both halves share one centroid.
+
+Each drawn block has a sign-off configuration of its own (signoff/ and the
+block's name), which runs the kit's KLayout DRC deck, Magic's full rules,
+Magic's extraction and netgen LVS, and one row on the block alone. The
+rows are given in section 3 with the rest and are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 20 62
+
+   * - Block
+     - Row
+     - Condition
+   * - wb_core
+     - core_gain
+     - DC gain with both loops closed and ideal bias currents
+   * - wb_bias
+     - bias_iref
+     - I_REF at typical, read through a replica of the lower reference unit
+   * - wb_lvlshift
+     - lvlshift_delay
+     - IN to OUT, DVDD at 1.62 V and AVDD at the corner's supply
+   * - wb_lvlshift_ok
+     - ok_delay
+     - IN to OUT at DVDD 1.62 V
+   * - wb_tapsel
+     - tapsel_wrong
+     - outputs away from their rail over the four GAIN_SEL codes
+   * - wb_clamp
+     - clamp_ron
+     - on-resistance from OUT to VREF at 6 uA
+   * - wb_analog
+     - macro_gain
+     - DC gain of the whole macro at gain 32, enabled, clamp open
+
+The benches of the channel simulate the flat capacitance-only extraction
+of the whole macro. Antenna and density rules are not run, and the macro
+carries no ESD protection, because its pins are meant to be wired inside
+the hub.
 
 6 Sequencer
 ===========
@@ -490,8 +723,10 @@ figures of both are rows logic_bench, logic_reset and flow_* of section 3.
 
 Each sign-off configuration carries deliberate slips that its checks must
 catch. ``signoff run`` applies each patch to a copy of the project, runs its
-build step where one is given and requires the named check to fail. The
-slips are listed in the following table.
+build step where one is given and requires the named check to fail. Where
+a slip is in a layout script of the channel's configuration, the build
+draws every block and the macro again, because the benches simulate the
+extracted macro. The slips are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -503,8 +738,9 @@ slips are listed in the following table.
      - Caught by
    * - rref_one_unit
      - wickbridge
-     - the first reference resistor unit of wb_bias ends on AVSS, so R
-       falls to 50 kOhm and every bias current doubles
+     - the first reference resistor unit of wb_bias ends on AVSS in both
+       the schematic and the layout, so R falls to 50 kOhm and every bias
+       current doubles (layout rebuilt)
      - spec:supply_current
    * - cc_skips_rz
      - wickbridge
@@ -532,10 +768,25 @@ slips are listed in the following table.
      - wb_core
      - the same open Rg unit, against the schematic
      - lvs
+   * - gain_bits_swapped
+     - wickbridge
+     - the two GAIN bits are crossed at the first synchroniser stage, so 01
+       selects gain 128 and 10 gain 64, each with the other's READY count
+     - spec:logic_bench
    * - rg_five_units
      - wb_core
      - a fifth Rg unit in parallel in the schematic, so the gain would rise
        to about 40 V/V
+     - lvs
+   * - ro_tap8_off_by_one
+     - wb_core
+     - the 64 tap of the Ro string is drawn after seven units instead of
+       eight, so gain 64 would fall to 56 V/V
+     - lvs
+   * - ok_divider_tap_shifted
+     - wb_bias
+     - the tap T of the BIAS_OK divider is drawn one unit too high, so the
+       supply at which BIAS_OK falls would move from 1.5 V to about 1.45 V
      - lvs
 
 The results of the sign-off run are given in the following table.

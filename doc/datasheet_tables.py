@@ -23,9 +23,12 @@ SOURCES = {
     "model": "model, fitted to extracted layout",
     "logic": "RTL in Icarus",
     "flow":  "routed sequencer (OpenROAD)",
-    "shift": "schematic",
 }
 EXTRACTED = "extracted layout"
+
+# Configurations of the drawn blocks, each with its own rows
+BLOCKS = ["wb_analog", "wb_core", "wb_bias", "wb_lvlshift", "wb_lvlshift_ok", "wb_tapsel",
+          "wb_clamp"]
 
 # Fitted model parameters, as the model bench prints them
 MODEL_FIGURES = [
@@ -198,7 +201,8 @@ def main():
     parser = argparse.ArgumentParser(description="Writes the datasheet tables from a sign-off run.")
     parser.add_argument("--run", default=str(ROOT / "build" / "signoff" / "wickbridge"))
     parser.add_argument("--name", required=True, help="the run, as the datasheet names it")
-    parser.add_argument("--core-run", default=str(ROOT / "build" / "signoff" / "wb_core"))
+    parser.add_argument("--block-runs", default=str(ROOT / "build" / "signoff"),
+                        help="folder that holds the run of each drawn block's configuration")
     parser.add_argument("--config", default=str(ROOT / "signoff" / "wickbridge.toml"))
     parser.add_argument("--out", default=str(ROOT / "doc"))
     args = parser.parse_args()
@@ -207,15 +211,20 @@ def main():
     out = Path(args.out)
     try:
         pairs = rows_with_figures(Path(args.config), run / "spec" / "table.md")
-        core = rows_with_figures(ROOT / "signoff" / "wb_core.toml",
-                                 Path(args.core_run) / "spec" / "table.md")
-        pairs += [({**row, "name": f"{row['name']} (wb_core)"}, cell) for row, cell in core]
+        reports = [run / "report.json"]
+        for block in BLOCKS:
+            config = ROOT / "signoff" / f"{block}.toml"
+            block_run = Path(args.block_runs) / block
+            rows = rows_with_figures(config, block_run / "spec" / "table.md")
+            pairs += [({**row, "name": f"{row['name']} ({block})"}, cell) for row, cell in rows]
+            if tomllib.loads(config.read_text()).get("fault"):
+                reports.append(block_run / "report.json")
         corners = [corner["name"] for corner in
                    tomllib.loads((ROOT / "signoff" / "wickbridge.limits.toml").read_text())["corner"]]
         texts = {
             "datasheet_characteristics.rst": characteristics(pairs, args.name),
             "datasheet_model.rst": model_table(run, corners, args.name),
-            "datasheet_faults.rst": faults([run / "report.json", Path(args.core_run) / "report.json"], args.name),
+            "datasheet_faults.rst": faults(reports, args.name),
             "datasheet_pending.rst": pending(ROOT / "signoff" / "pending", args.name),
         }
     except TableError as error:

@@ -729,3 +729,52 @@ schematic and on the drawn core, one corner at a time.
        two clocks later, 59.3 us after EN at ss_000C_1v62, 0.7 us inside
        the 60 us row.
        The count stays 22 clocks, which gives 0.18% with READY at 57.3 us.
+
+10 Drawn macro
+==============
+
+These failures were met while the blocks and the macro were drawn, with
+``signoff run`` on each block's configuration and single benches under
+``signoff sim`` on the extracted blocks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - ID
+     - Failure
+     - Cause
+     - Fix
+   * - F45
+     - The startup bench could no longer read I_REF once wb_bias was
+       simulated from its extraction.
+     - The bench read the drain current of XMN1 by its device name, and the
+       extracted netlist renumbers every device.
+     - I_REF is read on a copy of the lower reference unit XRR2 held at its
+       own drop (RM to AVSS) by an ideal controlled source. At tt the copy
+       reads 0.4923 uA where XMN1 carried 0.4924 uA on the schematic.
+   * - F46
+     - The first tap decoder bench reported no wrong output whatever the
+       decoder did, and left a stray file in its run folder.
+     - Inside an ngspice control block, ``<`` and ``>`` in a ``let`` line
+       are read as file redirection.
+     - The bench compares with ``lt`` and ``gt``. A copy with one expected
+       level changed reports 2 wrong outputs.
+   * - F47
+     - The clamp drawn with the default source and drain stripes put about
+       30% more junction area on OUT than the schematic gives.
+     - The stripe width of 0.7 um that the primitives give gates under
+       0.3 um long.
+     - The clamp's stripes are 0.5 um wide, which brings the OUT junction
+       near the schematic's.
+   * - F48
+     - With wb_bias drawn, BIAS_OK rose 1.7 us later at ss_000C_1v62 (7.2 us
+       after BIAS_EN against 5.6 us on the schematic), and READY came two
+       clocks later, 49.26 us after EN against the project limit of 50 us
+       (channel bench, extracted macro).
+     - The start-up kick capacitor XKICK (6 by 6 um, about 70 fF) drives
+       SU, which carries about 60 fF of drawn wiring, so the kick at enable
+       fell to about half and the reference started slowly.
+     - XKICK is 10 by 10 um, about 210 fF. BIAS_OK then rises 5.5 us after
+       BIAS_EN at ss_000C_1v62, and READY returns to 47.26 us there
+       (``signoff sim`` of the channel and startup benches on a copy).

@@ -5,6 +5,7 @@
 
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -179,8 +180,17 @@ def model_card(params):
 # Transistor runs
 # ----------------------------------------------------------------------------
 
+def defines(netlist, cell):
+    pattern = re.compile(rf"^\.subckt\s+{cell}\s", re.IGNORECASE | re.MULTILINE)
+    return bool(pattern.search(Path(netlist).read_text()))
+
+
 def channel_runs(workdir, header, netlist):
-    includes = [header, netlist, ROOT / "cells" / "wb_analog.spice"]
+    # The drawn macro comes extracted in the netlist; its schematic stands
+    # in only where signoff gave the leaves alone.
+    includes = [header, netlist]
+    if not defines(netlist, "wb_analog"):
+        includes.append(ROOT / "cells" / "wb_analog.spice")
     for setting in SELECT:
         run(workdir, f"channel_{setting}",
             deck(f"wb_channel runs at gain {setting}, transistors", includes, CHANNEL,

@@ -27,7 +27,7 @@ def test_rows_take_their_own_figures(tmp_path):
     unpowered = text.index("``ok_unpowered (stretch)``")
     assert "23.322 uA" in text[supply:unpowered]
     assert "0.0093 V (0.0005 to 0.0093)" in text[unpowered:]
-    assert "schematic" in text[unpowered:] and "extracted layout" in text[supply:unpowered]
+    assert "extracted layout" in text[unpowered:] and "extracted layout" in text[supply:unpowered]
 
 
 def test_rows_in_the_other_order_fail(tmp_path):

@@ -27,14 +27,14 @@ The cells are listed in the following table.
 |---|---|
 | wb_ota | folded-cascode OTA with an NMOS input pair in weak inversion |
 | wb_core | both OTAs, main devices, copies, sinks, mirror, Rg, the tapped Ro string with its steering and sense switches, and the compensation of each loop (a cross-coupled Miller capacitor with Rz, and a capacitor to the OTA cascode source); drawn by layout/wb_core.py |
-| wb_bias | beta-multiplier reference, start-up, power-down switches, bias lines, the OTA cascode line VCP and the core cascode line VCPC, BIAS_OK |
-| wb_lvlshift | DVDD to AVDD shifter for BIAS_EN, CLAMP and the two GAIN_SEL bits |
-| wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V |
-| wb_tapsel | AVDD decoder of the two GAIN_SEL bits into one selected tap |
-| wb_clamp | transmission gate from OUT to VREF |
-| wb_analog | level above the analog cells |
-| wb_channel | top level: wb_analog and the sequencer in d_cosim |
-| wb_seq | rtl/wb_seq.sv, wake-up sequencer (OFF, BIAS, SETTLE, READY) and GAIN latch |
+| wb_bias | beta-multiplier reference, start-up, power-down switches, bias lines, the OTA cascode line VCP and the core cascode line VCPC, BIAS_OK; drawn by layout/wb_bias.py |
+| wb_lvlshift | DVDD to AVDD shifter for BIAS_EN, CLAMP and the two GAIN_SEL bits; drawn by layout/wb_lvlshift.py |
+| wb_lvlshift_ok | AVDD to DVDD shifter for BIAS_OK, reads low with AVDD at 0 V; drawn by layout/wb_lvlshift_ok.py |
+| wb_tapsel | AVDD decoder of the two GAIN_SEL bits into one selected tap; drawn by layout/wb_tapsel.py |
+| wb_clamp | transmission gate from OUT to VREF; drawn by layout/wb_clamp.py |
+| wb_analog | the hard macro: every analog block with the supply rings, the wires between the blocks and the pins; drawn by layout/wb_analog.py, with its LEF abstract layout/wb_analog.lef written by layout/lef.py |
+| wb_channel | top level of the benches: wb_analog and the sequencer in d_cosim |
+| wb_seq | rtl/wb_seq.sv, wake-up sequencer (OFF, BIAS, SETTLE, READY) and GAIN latch; soft, synthesised by the hub in its always-on domain |
 
 ## 2 Results
 
@@ -82,7 +82,19 @@ At the crossings between the corners, the benches of the gain modes (gain_taps, 
 
 The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner at 0 and 85 C, its mean lies between -67 and -21 uV, its standard deviation between 242 and 274 uV, and the samples lie between -598 and 347 uV. The full scale of the higher gains was set from the offset of the design before this one (sigma at most 348 uV), which is the larger of the two.
 
-The Verilog-A model (model/wb_channel.va) carries the gain setting and is fitted at every corner and at each gain from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs at 32 and within 0.04 % at 64 and 128. `make model` runs the long records through it. The drawn core (layout/wb_core.py, pictured in doc/wb_core_layout.png by `$PYTHON_EXE layout/plot.py`) measures 241.8 um by 334.7 um, an area of 80,955 um2 by the LVS figure, with 8.0 pF of extracted wiring capacitance (`signoff extract` of 2026-12-25). The sixteen Ro units share the resistor row with the four Rg units, Rg and each group of Ro units between two taps symmetrical about its middle, with the steering and sense switches beside the top of the string.
+The Verilog-A model (model/wb_channel.va) carries the gain setting and is fitted at every corner and at each gain from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs at 32 and within 0.04 % at 64 and 128. `make model` runs the long records through it. Every analog block is drawn, each by its own script in layout/ and each with its own configuration of kind analog (DRC with the kit's KLayout deck and Magic's full rules, Magic's extraction, netgen LVS and one row on the block alone), and layout/wb_analog.py assembles them into the hard macro, pictured in doc/wb_analog_layout.png beside the core's doc/wb_core_layout.png (`$PYTHON_EXE layout/plot.py`). The sequencer stays soft (section 5.2). The blocks are listed below with the area and wiring capacitance from their own configurations.
+
+| Block | Width x height (um) | Area (um2) | Wiring (fF) | Own row |
+|---|---|---|---|---|
+| wb_core | 241.8 x 334.7 | 80,955 | 8,000 | core_gain, DC gain with ideal bias currents |
+| wb_bias | 216.74 x 162.24 | 35,164 | 2,210 | bias_iref, I_REF at typical |
+| wb_lvlshift | 30.13 x 9.37 | 282 | 26 | lvlshift_delay, IN to OUT with DVDD at 1.62 V |
+| wb_lvlshift_ok | 23.82 x 7.84 | 187 | 15 | ok_delay, IN to OUT at DVDD 1.62 V |
+| wb_tapsel | 31.64 x 10.04 | 318 | 41 | tapsel_wrong, outputs off their rail over the four codes |
+| wb_clamp | 47.14 x 16.20 | 763 | 150 | clamp_ron, OUT to VREF at 6 uA |
+| wb_analog | 263.84 x 553.88 | 146,136 | 11,292 | macro_gain, DC gain of the macro at gain 32 |
+
+wb_core sits at the bottom of the macro, the row of five shifters, the tap decoder and the clamp above it, and wb_bias, mirrored, at the top, with one channel of metal 3 tracks between the row and wb_bias. The AVSS ring runs outside the AVDD ring. In the core the sixteen Ro units share the resistor row with the four Rg units, Rg and each group of Ro units between two taps symmetrical about its middle. In wb_bias the reference units and mirror devices are interleaved, the K devices of the reference pair sit in a p-well isolated by deep n-well (their bulk is the resistor midpoint), and the BIAS_OK divider is 50 units of 138 um with a dummy at each end.
 
 ## 3 Pins
 
@@ -113,15 +125,32 @@ GAIN selects the tap of the Ro string that both current outputs are steered to a
 
 The specification's wake-up limit of 50 us is written for the fixed gain of 32, and gain 128 has rows of its own (at most 55 us to 0.5 % and 60 us to READY).
 
+### 3.2 Macro pins
+
+The hard macro wb_analog (263.84 um by 553.88 um, 146,136 um2) holds the analog part of the channel. The sequencer stays soft, so EN, CLK, RST_N, GAIN[1:0] and READY are pins of the synthesised wb_seq, which drives the macro's logic pins on DVDD. The macro's pins are listed below, with the centre of each pin shape from the lower left corner. layout/wb_analog.lef is its LEF abstract (CLASS BLOCK, obstructions on li1 to metal 4 everywhere but the pins, so the hub routes over it on metal 5 only).
+
+| Pin | Direction | Metal | Edge | x, y (um) | Connects to |
+|---|---|---|---|---|---|
+| AVSS | ground | met4 | top | 11.50, 552.38 | analog ground, the substrate |
+| AVDD | power | met4 | top | 16.50, 550.88 | analog supply |
+| INP, INN | input | met4 | top | 22.90 and 230.44, 553.38 | bridge |
+| OUT | output | met4 | top | 240.34, 553.38 | ADC input |
+| VREF | input | met4 | top | 246.64, 553.38 | ADC reference |
+| BIAS_EN_D | input | met3 | left | 0.75, 362.14 | wb_seq BIAS_EN |
+| BIAS_OK_D | output | met3 | left | 0.75, 363.14 | wb_seq BIAS_OK |
+| CLAMP_D | input | met3 | left | 0.75, 364.14 | wb_seq CLAMP |
+| DVDD | power | met3 | left | 0.75, 366.14 | always-on supply |
+| GAIN_SEL0_D, GAIN_SEL1_D | input | met3 | left | 0.75, 368.14 and 369.14 | wb_seq GAIN_SEL[0] and GAIN_SEL[1] |
+
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on the drawn core and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 on a fresh clone at commit 99763c1 ended SIGNOFF PASS for wb_core and SIGNOFF FAIL for wickbridge. At the release bars only a row with `out_of_reach` may stay unmet, and cm_step_128 and cm_recover_128 carry none, so its spec check failed on those two rows, with the three out-of-reach rows noted as such and every fault caught. The channel is not signed off.
+The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on every drawn block and on the macro, checks the macro's LEF abstract and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 on a fresh clone at commit 99763c1 ended SIGNOFF PASS for wb_core and SIGNOFF FAIL for wickbridge. At the release bars only a row with `out_of_reach` may stay unmet, and cm_step_128 and cm_recover_128 carry none, so its spec check failed on those two rows, with the three out-of-reach rows noted as such and every fault caught. The channel is not signed off.
 
 Two commands do all the set-up on a fresh machine.
 
 | Command | Action |
 |---|---|
-| `make typ` | builds the gm/ID tables, the sizes, the sequencer and the core layout, and runs the whole channel at tt_027C_1v80 with the extracted core, printing its figures |
+| `make typ` | builds the gm/ID tables, the sizes, the sequencer and the layout of every block and of the macro, and runs the whole channel at tt_027C_1v80 with the extracted macro, printing its figures |
 | `make check` | builds everything from source, runs the unit tests, then `signoff run` on every configuration in signoff/; .ci/run calls it |
 
 pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if missing, and `make plots` and `make model` also need matplotlib. The other targets are listed below. None of them is run by CI.
@@ -132,7 +161,7 @@ pytest and gdstk are installed with `python3 -m pip install pytest gdstk` if mis
 | `make netlist` | sizing/size.py writes cells/wb_sizes.spice |
 | `make rtl` | compiles the sequencer for d_cosim |
 | `make test` | the unit tests |
-| `make layout` | layout/wb_core.py draws wb_core into build/gds/wb_core.gds, then `signoff run signoff/wb_core.toml` runs DRC, LVS, extraction and the core's own row |
+| `make layout` | each block script in layout/ draws its block into build/gds/, layout/wb_analog.py assembles the macro and layout/lef.py writes build/lef/wb_analog.lef, then `signoff run` on each block's configuration and on signoff/wb_analog.toml runs DRC, LVS, extraction and each block's own row. After a layout change the committed abstract is refreshed with `cp build/lef/wb_analog.lef layout/wb_analog.lef` |
 | `make model` | runs the model bench at tt_027C_1v80, then the fitted model alone over a linearity ramp and a long noise record into build/model/figures.txt, and draws doc/model_transfer.png |
 | `make logic` | the sequencer bench and reset test in Icarus, into build/logic |
 | `make flow` | the sequencer through the stock OpenROAD flow, into build/flow |
@@ -182,4 +211,4 @@ flow/flow.sh takes wb_seq through the stock ORFS flow on sky130hd into a build f
 
 ## 6 Repository
 
-The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk script of the core and its picture), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout picture; doc/plots/ holds the script of the typical curves and doc/attempts/ the records of the attempts that the out-of-reach rows name) and tests/ (unit tests, cases/, faults/).
+The folders are cells/ (SPICE subcircuits and the generated sizes), rtl/ (SystemVerilog), benches/ (ngspice decks and the sequencer's SystemVerilog benches), flow/ (ORFS configuration, constraints and script of the sequencer), sizing/ (gm/ID sweeps and sizing), layout/ (the gdstk scripts of the blocks and the macro, the LEF writer and its committed output, and the script of the pictures), model/ (the Verilog-A model of the channel, its parameter extraction and records), signoff/ (configurations, locked limits copy, pending list), doc/ (datasheet and its typical curves, design review, design failure notes, crossings and the layout pictures; doc/plots/ holds the script of the typical curves and doc/attempts/ the records of the attempts that the out-of-reach rows name) and tests/ (unit tests, cases/, faults/).
