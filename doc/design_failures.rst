@@ -778,3 +778,37 @@ These failures were met while the blocks and the macro were drawn, with
      - XKICK is 10 by 10 um, about 210 fF. BIAS_OK then rises 5.5 us after
        BIAS_EN at ss_000C_1v62, and READY returns to 47.26 us there
        (``signoff sim`` of the channel and startup benches on a copy).
+   * - F49
+     - With the macro extracted, READY falls 5.04 to 6.89 us after AVDD
+       drops below 1.5 V, against the project limit of 5 us, two clocks
+       later than with wb_bias from its schematic (ramp bench, CI run at
+       a2abcea). This is still open.
+     - The supply comparator's PMOS loads take their gate CP from a diode
+       fed by 30 nA. In the 5 us fall of the ramp bench CP must slew
+       0.36 V/us, and with the drawn wiring on CP and CO it lags, so the
+       loads turn off and CO never rises. BIAS_OK then falls only when
+       AVDD collapses under the shifter's AVDD-gated stack. On wb_bias
+       alone the drawn comparator never trips where the schematic trips
+       0.6 us after 1.5 V at tt_027C_1v80 (``signoff sim`` of a dropout
+       deck on a copy).
+     - One attempt, on a copy: four times the comparator feed (XCMS 20 um)
+       trips 1.1 to 1.7 us after 1.5 V on wb_bias alone, about 0.4 uA more
+       supply and 15 um more macro height, and was not simulated in the
+       channel. Not adopted. A capacitor from CP to AVDD, which keeps the
+       loads' gate drive through a fast fall at no current, is the next
+       attempt.
+   * - F50
+     - full_scale_fit_64 and full_scale_fit_128 reach 1.54 % and 1.72 % on
+       one mismatch sample at ss_000C_1v62_rc_low and 85 C (offset
+       -853 uV), against 1 % (CI run at a2abcea). This is still open.
+     - The 20 fixed seeds draw another set of samples on the flat macro's
+       netlist (sample 20 had +303 uV at this corner in the run at
+       99763c1), whose offset sigma is 357 to 453 uV
+       against the 275 to 348 uV from which the full scale of ±4.7 mV and
+       ±1.8 mV was set. At 1.62 V and 85 C the low side of OUT holds about
+       0.35 V below VREF, and this sample takes 64 times 5.55 mV there.
+     - Not mended. Set again from this run's largest sigma (3 sigma
+       1.36 mV), the full scale would be about ±4.4 mV at 64 and ±1.5 mV
+       at 128, which changes the rows' input range and is left to the
+       plan. More room at the low side of the output stage would keep the
+       full scale.
