@@ -173,7 +173,7 @@ in the following table.
      - ±10 mV
      - VREF ± 0.32 V
      - 12 clocks
-     - 47.3 us
+     - 48.3 us
    * - 01
      - 64
      - 8 units
@@ -187,7 +187,7 @@ in the following table.
      - ±1.8 mV
      - VREF ± 0.23 V
      - 22 clocks
-     - 57.3 us
+     - 58.3 us
 
 The specification's wake-up limit of 50 us is written for the fixed gain
 of 32, which every bench of a locked row keeps. At 128 the output time
@@ -195,7 +195,9 @@ constant is four times that at 32, so gain 128 has its own rows (at most
 55 us from EN to OUT within 0.5%, and at most 60 us to READY). The rows at
 each gain are given in section 3 with the rest. The common-mode step moves
 OUT four times as much at 128 as at 32 for the same current error, and
-its rows at 128 are pending (section 8).
+its rows at 128 are pending (section 8). The full-scale rows at 64 and 128
+are pending as well, on one mismatch sample of the extracted macro whose
+offset is -853 uV.
 
 2.2 Macro pins
 --------------
@@ -312,7 +314,8 @@ route over the macro on metal 5 only.
 ============================
 
 Every row of the specification, of the project's own configuration and of
-the drawn core's configuration is given in the following table. A row must
+the configuration of each drawn block and of the macro is given in the
+following table. A row must
 hold at each of the five corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98,
 ss_000C_1v62_rc_low and ff_085C_1v98_rc_high unless it names its own, and
 the table gives the worst of those corners with the range over corners and

@@ -38,20 +38,29 @@ The cells are listed in the following table.
 
 ## 2 Results
 
-The table below gives the rows of the specification, from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone at commit 99763c1, exit 0 after 5,701 s while other sign-off runs shared the machine (3,465 s for the run at 79c25f7 before it, with the same benches), which ran `signoff run` on signoff/wb_core.toml, ending SIGNOFF PASS, and on signoff/wickbridge.toml, ending SIGNOFF OPEN with the five rows of signoff/pending as its only open items). Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, at 0 and 85 C where the row asks for both, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn wb_core, with wb_bias, the shifters, the tap decoder and the clamp from their schematics with estimated wire loads. Every locked bench runs at gain 32. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
+The table below gives the rows of the specification, from the CI run of 2026-12-25 (`HOME=$(mktemp -d) bash .ci/run` on a fresh clone at commit ed15076, exit 0 after 4,153 s, which ran `signoff run` on every configuration in signoff/: each drawn block's and the macro's ending SIGNOFF PASS, and signoff/wickbridge.toml ending SIGNOFF OPEN with the eight rows of signoff/pending as its only open items). Each figure is the worst over the corners tt_027C_1v80, ss_000C_1v62, ff_085C_1v98, ss_000C_1v62_rc_low and ff_085C_1v98_rc_high, at 0 and 85 C where the row asks for both, or at the one corner that the row names. "Extracted" means that the bench simulated the capacitance-only extraction of the drawn macro. The first line of each run folder's cells.spice names the netlist that the bench got, and the benches got the following.
+
+| Benches | Netlist |
+|---|---|
+| channel, channel_taps, cmrr, cmstep, cmstep_taps, gain, gain_taps, noise, noise_taps, ramp, rout, supply, model | wb_analog, extracted by Magic (the whole macro, flat) |
+| loop, startup | wb_core and wb_bias, each extracted by Magic |
+| shift | wb_lvlshift_ok, extracted by Magic |
+| each block's own bench (core, bias, lvlshift, lvlshift_ok, tapsel, clamp, analog) | that block, extracted by Magic |
+
+Every locked bench runs at gain 32. Every row, the project's own rows among them, is given with its range in doc/datasheet.rst, section 3, whose table doc/datasheet_tables.py writes from the same run.
 
 | Row | Limit | Figure | Corner | Source | Status |
 |---|---|---|---|---|---|
 | supply_current | at most 24 uA | 23.32 uA | tt_027C_1v80 | extracted | met |
-| powerdown_current | at most 200 nA | 3.23 nA | ff_085C_1v98 | extracted | met |
-| wake_time | at most 50 us | 42.60 us | ff_085C_1v98_rc_high | extracted | met |
-| gain (3 sigma of 20 samples, 0 and 85 C) | 31.04 to 32.96 V/V | 31.55 to 32.54 V/V | ss_000C_1v62 at 0 C | extracted | met |
-| cmrr (20 samples, 0 and 85 C) | at least 70 dB | 82.8 dB | ss_000C_1v62_rc_low at 85 C | extracted | met |
-| noise | at most 5 uVrms | 4.79 uVrms | ff_085C_1v98_rc_high | extracted | met |
-| phase_margin_p, _n, _cm, _dm | at least 60 deg | 84.8, 86.1, 64.4, 83.7 deg | ss_000C_1v62_rc_low | extracted | met |
-| cmrr_stretch, noise_stretch | at least 90 dB, at most 3 uVrms | 82.8 dB, 4.79 uVrms | as above | extracted | missed (stretch) |
+| powerdown_current | at most 200 nA | 3.07 nA | ff_085C_1v98 | extracted | met |
+| wake_time | at most 50 us | 41.74 us | ff_085C_1v98_rc_high | extracted | met |
+| gain (3 sigma of 20 samples, 0 and 85 C) | 31.04 to 32.96 V/V | 31.58 to 32.49 V/V | ss_000C_1v62 at 0 C | extracted | met |
+| cmrr (20 samples, 0 and 85 C) | at least 70 dB | 81.4 dB | ff_085C_1v98 at 85 C | extracted | met |
+| noise | at most 5 uVrms | 4.78 uVrms | ff_085C_1v98_rc_high | extracted | met |
+| phase_margin_p, _n, _cm, _dm | at least 60 deg | 84.9, 86.5, 64.5, 83.7 deg | ss_000C_1v62_rc_low | extracted | met |
+| cmrr_stretch, noise_stretch | at least 90 dB, at most 3 uVrms | 81.4 dB, 4.78 uVrms | as above | extracted | missed (stretch) |
 | function_typical, function | 31.04 to 32.96 V/V | 31.99 V/V, 31.90 V/V | tt_027C_1v80, ff_085C_1v98_rc_high | extracted | met |
-| bias_startup_enable, _ramp | at least 0.1 uA | 0.396 uA, 0.395 uA | ss_000C_1v62 | extracted | met |
+| bias_startup_enable, _ramp | at least 0.1 uA | 0.396 uA, 0.396 uA | ss_000C_1v62 | extracted | met |
 | model_gain | -2 to 2 % | 0.014 % | ss_000C_1v62_rc_low | model against extracted | met |
 | logic_bench, logic_reset | 0 | 0 of 13,493 checks, 0 of 306 samples | one run | RTL in Icarus | met |
 | flow_drc | 0 | 0 | one run | routed sequencer | met |
@@ -62,27 +71,23 @@ The rows of the higher gains are the project's own, from the same run, and are g
 
 | Row | Limit | Figure | Corner | Status |
 |---|---|---|---|---|
-| gain_64 (3 sigma of 20 samples, 0 and 85 C) | 62.08 to 65.92 V/V | 63.16 to 64.98 V/V | ss_000C_1v62 at 0 C | met |
-| gain_128 (as gain_64) | 124.16 to 131.84 V/V | 126.32 to 129.84 V/V | ss_000C_1v62 at 0 C | met |
-| full_scale_fit_64, _128 (every sample, 0 and 85 C) | at most 1 % | 0.89 %, 0.53 % | ss_000C_1v62_rc_low at 85 C | met |
-| output_resistance_128 (1.62 V, 85 C) | at least 160 MOhm | 433.9 MOhm | ss_000C_1v62_rc_low | met |
-| wake_time_128 | at most 55 us | 51.01 us | ff_085C_1v98_rc_high | met |
-| ready_time_128 | at most 60 us | 57.26 us | ss_000C_1v62 | met |
-| ready_settled_128, ready_settled_64 | at most 0.5 % | 0.18 %, 0.36 % | ff_085C_1v98_rc_high | met |
+| gain_64 (3 sigma of 20 samples, 0 and 85 C) | 62.08 to 65.92 V/V | 63.13 to 65.04 V/V | ss_000C_1v62 at 0 C | met |
+| gain_128 (as gain_64) | 124.16 to 131.84 V/V | 126.21 to 130.06 V/V | ss_000C_1v62 at 0 C | met |
+| full_scale_fit_64, _128 (every sample, 0 and 85 C) | at most 1 % | 1.54 %, 1.72 % | ss_000C_1v62_rc_low at 85 C, sample 20 | missed, pending |
+| output_resistance_128 (1.62 V, 85 C) | at least 160 MOhm | 425.6 MOhm | ss_000C_1v62_rc_low | met |
+| wake_time_128 | at most 55 us | 50.14 us | ff_085C_1v98_rc_high | met |
+| ready_time_128 | at most 60 us | 58.26 us | ss_000C_1v62_rc_low | met |
+| ready_settled_128, ready_settled_64 | at most 0.5 % | 0.14 %, 0.28 % | ff_085C_1v98_rc_high | met |
 | noise_128 | at most 5 uVrms | 4.78 uVrms | ff_085C_1v98_rc_high | met |
 | model_gain_128 | -2 to 2 % | 0.037 % | ff_085C_1v98_rc_high | met |
-| cm_step_128 | at most 3.2 mV | 13.69 mV | ss_000C_1v62 | missed, pending |
-| cm_recover_128 | at most 10 us | 16.96 us | ff_085C_1v98_rc_high | missed, pending |
+| cm_step_128 | at most 3.2 mV | 13.88 mV | ss_000C_1v62 | missed, pending |
+| cm_recover_128 | at most 10 us | 16.92 us | ff_085C_1v98_rc_high | missed, pending |
 
-The reading at READY at 128 stays 0.18 % from its final value at ff_085C_1v98_rc_high, against a design target of 0.1 %. The slow tail of the differential loop sets it, as at 32, and a longer READY count would take READY past the 60 us row at ss_000C_1v62 (doc/design_failures.rst, note F44). full_scale_fit_64 has the least margin of the new rows, on the mismatch sample that also sets full_scale_fit at 32.
+The reading at READY at 128 is 0.14 % from its final value at ff_085C_1v98_rc_high, against a design target of 0.1 % (doc/design_failures.rst, note F44). full_scale_fit_64 and _128 miss on one mismatch sample with an offset of -853 uV at 1.62 V and 85 C. The 20 fixed seeds draw other samples on the flat macro's netlist, with an offset sigma of 357 to 453 uV against the 348 uV from which the full scale was set, and the low side of OUT holds about 0.35 V there (note F50).
 
-Five of the project's own rows are missed and stand in signoff/pending. Three carry out_of_reach with the records of their attempts in doc/attempts: the common-mode step on the bridge (cm_step, 38.4 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.5 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.52 % against 0.5 % at ff_085C_1v98_rc_high). The common-mode step at 128 (cm_step_128) and its recovery (cm_recover_128) have three recorded attempts each (note F39) and carry no out_of_reach. The other project rows at 32 are met, among them ready_time (47.26 us), ready_settled (0.32 %), reading_hold (1.00 us), full_scale_fit (0.67 % worst of 200 samples), full_scale_fit_low_supply (0.32 %) and model_fit_gain (31.98 V/V). The six planted faults of signoff/wickbridge.toml and the three of signoff/wb_core.toml are caught, the new ones being gain_bits_swapped (the two GAIN bits crossed in the sequencer, 3,348 failures of the sequencer bench) and ro_tap8_off_by_one (the 64 tap drawn one unit low, an LVS mismatch).
+Eight of the project's own rows are missed and stand in signoff/pending. Three carry out_of_reach with the records of their attempts in doc/attempts: the common-mode step on the bridge (cm_step, 38.7 mV against 3.2 mV at ss_000C_1v62), its recovery (cm_recover, 15.4 us against 10 us at ff_085C_1v98_rc_high) and the reading at READY after an AVDD ramp (ramp_ready_valid, 1.32 % against 0.5 % at ff_085C_1v98_rc_high). The common-mode step at 128 (cm_step_128) and its recovery (cm_recover_128) have three recorded attempts each (note F39) and carry no out_of_reach. The dropout row (ramp_dropout, 6.89 us against 5 us at ss_000C_1v62) is missed because the drawn supply comparator does not follow a fast AVDD fall, and BIAS_OK falls only when AVDD collapses (note F49). The two full-scale rows above are the other two. The other project rows at 32 are met, among them ready_time (48.26 us at ss_000C_1v62_rc_low), ready_settled (0.28 %), reading_hold (1.00 us), full_scale_fit (0.87 % worst of 200 samples), full_scale_fit_low_supply (0.40 %) and model_fit_gain (31.98 V/V). The six planted faults of signoff/wickbridge.toml, the three of signoff/wb_core.toml and the one of signoff/wb_bias.toml are caught. rref_one_unit now makes its slip in both the schematic and the layout of wb_bias, so LVS still matches and the supply row catches it (41.46 uA), and the new slip ok_divider_tap_shifted (the BIAS_OK divider tap drawn one unit high) is caught by the LVS of wb_bias. Each fault in a layout script of the channel draws every block and the macro again before its rows run.
 
-At the crossings between the corners, the benches of the gain modes (gain_taps, channel_taps and rout) were run once on this design (doc/crossings.rst, section 3), and every row of the gain modes is met at every crossing, with 20 mismatch samples at the three crossings that are hot at 1.62 V. The other benches were last run at the crossings on the design before the gain modes.
-
-The input-referred offset is left untrimmed and has no limit. Over the 20 mismatch samples of the gain bench at each corner at 0 and 85 C, its mean lies between -67 and -21 uV, its standard deviation between 242 and 274 uV, and the samples lie between -598 and 347 uV. The full scale of the higher gains was set from the offset of the design before this one (sigma at most 348 uV), which is the larger of the two.
-
-The Verilog-A model (model/wb_channel.va) carries the gain setting and is fitted at every corner and at each gain from runs of the transistors with the extracted core, and its gain lies within 0.02 % of theirs at 32 and within 0.04 % at 64 and 128. `make model` runs the long records through it. Every analog block is drawn, each by its own script in layout/ and each with its own configuration of kind analog (DRC with the kit's KLayout deck and Magic's full rules, Magic's extraction, netgen LVS and one row on the block alone), and layout/wb_analog.py assembles them into the hard macro, pictured in doc/wb_analog_layout.png beside the core's doc/wb_core_layout.png (`$PYTHON_EXE layout/plot.py`). The sequencer stays soft (section 5.2). The blocks are listed below with the area and wiring capacitance from their own configurations.
+Every analog block is drawn, each by its own script in layout/ and each with its own configuration of kind analog (DRC with the kit's KLayout deck and Magic's full rules, Magic's extraction, netgen LVS and one row on the block alone), and layout/wb_analog.py assembles them into the hard macro, pictured in doc/wb_analog_layout.png beside the core's doc/wb_core_layout.png (`$PYTHON_EXE layout/plot.py`). The sequencer stays soft (section 5.2). The blocks are listed below with the area and wiring capacitance from their own configurations.
 
 | Block | Width x height (um) | Area (um2) | Wiring (fF) | Own row |
 |---|---|---|---|---|
@@ -119,9 +124,9 @@ GAIN selects the tap of the Ro string that both current outputs are steered to a
 
 | GAIN | Gain | Ro tap | Full scale | OUT at full scale | READY count | EN to READY |
 |---|---|---|---|---|---|---|
-| 00 | 32 | 4 units | ±10 mV | VREF ± 0.32 V | 12 clocks | 47.3 us |
+| 00 | 32 | 4 units | ±10 mV | VREF ± 0.32 V | 12 clocks | 48.3 us |
 | 01 | 64 | 8 units | ±4.7 mV | VREF ± 0.30 V | 14 clocks | 49.3 us |
-| 10, 11 | 128 | 16 units | ±1.8 mV | VREF ± 0.23 V | 22 clocks | 57.3 us |
+| 10, 11 | 128 | 16 units | ±1.8 mV | VREF ± 0.23 V | 22 clocks | 58.3 us |
 
 The specification's wake-up limit of 50 us is written for the fixed gain of 32, and gain 128 has rows of its own (at most 55 us to 0.5 % and 60 us to READY).
 
@@ -144,7 +149,7 @@ The hard macro wb_analog (263.84 um by 553.88 um, 146,136 um2) holds the analog 
 
 ## 4 Set-up and sign-off
 
-The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on every drawn block and on the macro, checks the macro's LEF abstract and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 on a fresh clone at commit 99763c1 ended SIGNOFF PASS for wb_core and SIGNOFF FAIL for wickbridge. At the release bars only a row with `out_of_reach` may stay unmet, and cm_step_128 and cm_recover_128 carry none, so its spec check failed on those two rows, with the three out-of-reach rows noted as such and every fault caught. The channel is not signed off.
+The project needs ngspice 45, OpenVAF, Icarus Verilog with ngspice's d_cosim library (ivlng), Magic, Netgen and KLayout, Python 3 with pytest and gdstk, the SKY130 kit under `$PDK_ROOT`, OpenROAD and Yosys with the OpenROAD flow scripts under `$FLOW_HOME` (default /opt/orfs/flow) and the `signoff` tool. `signoff` is the project's sign-off: it runs the benches at every corner, holds each figure to its limit, runs DRC, LVS and extraction on every drawn block and on the macro, checks the macro's LEF abstract and compares the locked limits. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending. `signoff run CONFIG --release` applies the release bars, at which only a row with `out_of_reach` may stay unmet, and the verdict is then SIGNOFF OPEN. The release runs of 2026-12-25 on a fresh clone at commit a2abcea (the design of the CI run of section 2, before the three new rows were listed in signoff/pending) ended SIGNOFF PASS for every drawn block and for the macro, and SIGNOFF FAIL for wickbridge. At the release bars only a row with `out_of_reach` may stay unmet, so its spec check failed on the five missed rows that carry none (cm_step_128, cm_recover_128, ramp_dropout, full_scale_fit_64 and full_scale_fit_128), with the three out-of-reach rows noted as such and every fault caught. The channel is not signed off.
 
 Two commands do all the set-up on a fresh machine.
 
