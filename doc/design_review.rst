@@ -417,3 +417,34 @@ the following table with its fix and the run that covers it.
 The common-mode step at 128 (cm_step_128 and cm_recover_128) is missed
 after three recorded attempts (design failure note F39) and stands in
 signoff/pending with its figures.
+
+On the extracted macro (CI run of 2026-12-25 at ed15076) full_scale_fit_64
+and full_scale_fit_128 miss on one mismatch sample, whose offset of
+-853 uV comes from a new sample set with an offset sigma of up to 453 uV,
+so the full scale of L4 is open again (design failure note F50, signoff/pending).
+
+7 Review of the drawn macro
+===========================
+
+The plan's review of the drawn macro had one finding, listed in the
+following table with its fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Once the benches simulate the extracted macro, a planted fault in a
+       block's layout script that rebuilds only that block's GDS leaves the
+       macro unpatched, and the fault is not caught.
+     - minor
+     - Every layout fault of the channel's configuration builds with
+       ``make -B build/gds/wb_analog.gds``, which draws every block and the
+       macro again.
+     - faults cc_skips_rz, rg_unit_open and rref_one_unit, caught in the CI
+       run at ed15076 (6 of 6 faults of the channel)
