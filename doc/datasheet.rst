@@ -13,10 +13,13 @@ wickbridge is a microwatt front end for a resistive pressure or strain
 bridge, built as a hard macro on SKY130 with 1.8 V devices only. It
 amplifies the bridge difference by a gain of 32, 64 or 128 selected by
 GAIN[1:0] (section 2.1). At 32 a full scale of ±10 mV in gives ±0.32 V
-out around the 0.9 V reference (VREF). It draws at most 24 uA from AVDD in
-operation and less than 200 nA with EN low, and at 32 OUT is valid within
-50 us of EN rising. A sensor hub wakes the channel,
-takes one reading at READY and powers it down again.
+out around the 0.9 V reference (VREF). It draws at most 24 uA from AVDD at
+typical (tt, 1.8 V, 27 C) and less than 200 nA with EN low, and at 32 OUT is
+valid within 50 us of EN rising. The current follows the bias reference,
+which a res_high_po resistor sets, so it rises with temperature and with low
+resistance and exceeds 24 uA at ff_085C_1v98 (wickbridge corner crossings,
+section 2). A sensor hub wakes the channel, takes one reading at READY and
+powers it down again.
 
 The amplifier works in current mode. Two buffer loops copy the bridge
 difference across a gain resistor Rg. PMOS copies of the two loop currents
@@ -107,7 +110,8 @@ The pins of the macro are listed in the following table.
      - input
      - analog
      - 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA
-       while clamped
+       while clamped; must not be driven while AVDD is off, because it then
+       forward-biases junctions into AVDD
    * - OUT
      - output
      - analog

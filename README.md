@@ -1,6 +1,6 @@
 # wickbridge
 
-wickbridge is a microwatt front end for a resistive pressure or strain bridge, built as a hard macro on SKY130 with 1.8 V devices only. It amplifies the bridge difference by a gain of 32, 64 or 128 selected by GAIN[1:0], draws at most 24 uA from its analog supply, sleeps below 200 nA and is ready within 50 us of EN. A sensor hub wakes the channel, takes one reading at READY and powers it down again.
+wickbridge is a microwatt front end for a resistive pressure or strain bridge, built as a hard macro on SKY130 with 1.8 V devices only. It amplifies the bridge difference by a gain of 32, 64 or 128 selected by GAIN[1:0], draws at most 24 uA from AVDD at typical (tt, 1.8 V, 27 C), sleeps below 200 nA and at gain 32 is ready within 50 us of EN. The current follows the bias reference, which a res_high_po resistor sets, so it rises with temperature and with low resistance and exceeds 24 uA at ff_085C_1v98 (wickbridge corner crossings, section 2). A sensor hub wakes the channel, takes one reading at READY and powers it down again.
 
 The amplifier works in current mode. Two buffer loops copy the bridge difference across a gain resistor Rg, PMOS copies of the two loop currents are subtracted by an NMOS mirror, and the difference flows through a tap of a second resistor string Ro to the hub's 0.9 V reference. The gain is 2Ro/Rg, a ratio of one res_high_po unit, and the tap of 4, 8 or 16 units sets it to 32, 64 or 128, and CMRR rests on the matching of the two loops rather than on resistor matching. A small sequencer on the always-on supply releases the bias, holds the output clamp while the loops settle and then raises READY.
 
@@ -110,7 +110,7 @@ The macro pins are listed below.
 | AVDD, AVSS | supply | 1.62 to 1.98 V | analog supply and ground |
 | DVDD | supply | 1.62 to 1.98 V | always-on supply of the sequencer and shifter inputs |
 | INP, INN | input | analog | bridge outputs, 0.9 V common mode, full scale ±10 mV at 32, ±4.7 mV at 64 and ±1.8 mV at 128 |
-| VREF | input | analog | 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA clamped |
+| VREF | input | analog | 0.9 V reference of the ADC, up to 2.2 uA in operation and 6 uA clamped; must not be driven while AVDD is off, because it then forward-biases junctions into AVDD |
 | OUT | output | analog | VREF ± 0.32 V at full scale at 32 (±0.30 V at 64, ±0.23 V at 128) into 2 pF |
 | EN | input | DVDD | wakes the channel, asynchronous to CLK |
 | CLK | input | DVDD | 1 MHz |
